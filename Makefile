@@ -1,0 +1,24 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bias_core trim_mirror comparator lna_core gain_device gain_ladder
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test signoff clean
+
+all: netlists
+
+-include mk/*.mk
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a ~/.xschem folder, and parallel runs need the memory undo
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
