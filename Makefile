@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias_core trim_mirror comparator lna_core gain_device gain_ladder
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test unit clean
 
 all: netlists
 
@@ -22,3 +22,12 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+PYTHON ?= python3
+
+# own measurement scripts and netlist checks
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+test: all unit
+	signoff run signoff/coulna.toml

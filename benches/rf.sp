@@ -1,0 +1,108 @@
+rf: gain, range, input match and noise figure at gain steps 0 and 7, after the trim search
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/coulna_analog.spice
+.include $ROOT/benches/parts.spice
+.include $ROOT/benches/search.spice
+* sparse solver, klu gives wrong .noise results
+.option sparse
+
+xsupply vdd 0 bench_supply level={vdd}
+vlevel level 0 {vdd}
+rlevel level 0 1meg
+xreference iref reference_enable 0 mcu_reference level={vdd}
+
+* rf port
+* the port resistor is kept noiseless and nf is 1 + added noise over 4 k 290 50, because
+* this ngspice adds a resistor's temp= to the circuit temperature instead of setting it
+vport port 0 dc 0 ac 1
+rport port rf_in 50 noisy=0
+xload rf_out 0 mixer_load
+
+xdut vdd 0 rf_in rf_out iref clk trim5 trim4 trim3 trim2 trim1 trim0
++ gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0 cmp_en ref_en rep_en cmp coulna_analog
+
+* dc resistance of the Ls coil, to read the first-stage current from v(s1)
+vls_dc ls_dc 0 {2*3.14159265*2.44e9*1.4n/10}
+rls_dc ls_dc 0 1meg
+
+.control
+set noaskquit
+
+* step 0 with the code found at the corner
+op
+let stage1_current = 1e3 * v(xdut.s1) / v(ls_dc)
+let supply_current = -1e3 * i(xsupply.vsource)
+set stage1_value = "$&stage1_current"
+set supply_value = "$&supply_current"
+ac lin 301 2.3g 2.6g
+if abs(frequency[140] - 2.44e9) > 1e3
+  echo "error: 2.44 GHz is not on the frequency grid"
+  quit 1
+end
+let gain0 = vdb(rf_out)[140] + 20 * log10(2)
+let s11curve0 = db(2 * v(rf_in) - 1)
+let s11worst0 = vecmax(s11curve0[100,180])
+set gain0_value = "$&gain0"
+set s11worst0_value = "$&s11worst0"
+noise v(rf_out) vport lin 3 2.43g 2.45g 1
+let nf0 = 10 * log10(1 + inoise_spectrum[1]^2 / (4 * 1.380649e-23 * 290 * 50))
+set nf0_value = "$&nf0"
+destroy all
+
+* step 7
+alter vgsel0 dc = 0
+alter vgsel7 dc = $vd
+op
+ac lin 301 2.3g 2.6g
+let gain7 = vdb(rf_out)[140] + 20 * log10(2)
+let s11curve7 = db(2 * v(rf_in) - 1)
+let s11worst7 = vecmax(s11curve7[100,180])
+set gain7_value = "$&gain7"
+set s11worst7_value = "$&s11worst7"
+destroy all
+
+* step 0 with the code found at the other end of the temperature range
+alter vgsel7 dc = 0
+alter vgsel0 dc = $vd
+let level5 = $vd * (floor($cross_code / 32) - 2 * floor($cross_code / 64))
+let level4 = $vd * (floor($cross_code / 16) - 2 * floor($cross_code / 32))
+let level3 = $vd * (floor($cross_code / 8) - 2 * floor($cross_code / 16))
+let level2 = $vd * (floor($cross_code / 4) - 2 * floor($cross_code / 8))
+let level1 = $vd * (floor($cross_code / 2) - 2 * floor($cross_code / 4))
+let level0 = $vd * ($cross_code - 2 * floor($cross_code / 2))
+alter vtrim5 dc = $&level5
+alter vtrim4 dc = $&level4
+alter vtrim3 dc = $&level3
+alter vtrim2 dc = $&level2
+alter vtrim1 dc = $&level1
+alter vtrim0 dc = $&level0
+op
+let stage1_cross = 1e3 * v(xdut.s1) / v(ls_dc)
+set stage1_cross_value = "$&stage1_cross"
+ac lin 301 2.3g 2.6g
+let gain_cross = vdb(rf_out)[140] + 20 * log10(2)
+set gain_cross_value = "$&gain_cross"
+noise v(rf_out) vport lin 3 2.43g 2.45g 1
+let nf_cross = 10 * log10(1 + inoise_spectrum[1]^2 / (4 * 1.380649e-23 * 290 * 50))
+set nf_cross_value = "$&nf_cross"
+
+* figures
+let gain_max_db = $gain0_value
+let gain_min_db = $gain7_value
+let range_db = gain_max_db - gain_min_db
+let s11_db = max($s11worst0_value, $s11worst7_value)
+let nf_db = $nf0_value
+echo "gain_max_db = $&gain_max_db"
+echo "gain_min_db = $&gain_min_db"
+echo "range_db = $&range_db"
+echo "s11_db = $&s11_db"
+echo "nf_db = $&nf_db"
+echo "s11_step0_db = $s11worst0_value"
+echo "s11_step7_db = $s11worst7_value"
+echo "stage1_ma = $stage1_value"
+echo "supply_ma = $supply_value"
+echo "gain_max_cross_db = $gain_cross_value"
+echo "nf_cross_db = $nf_cross_value"
+echo "stage1_cross_ma = $stage1_cross_value"
+.endc
+.end

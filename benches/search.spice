@@ -1,0 +1,126 @@
+* logic-level drive of coulna_analog for the rf benches, and the trim search in operating points
+* the deck instantiates coulna_analog as xdut on the nets below and defines vlevel at {vdd}
+
+vtrim5 trim5_src 0 0
+vtrim4 trim4_src 0 0
+vtrim3 trim3_src 0 0
+vtrim2 trim2_src 0 0
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+rtrim5 trim5_src trim5 1k
+rtrim4 trim4_src trim4 1k
+rtrim3 trim3_src trim3 1k
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
+rtrim0 trim0_src trim0 1k
+
+vgsel7 gsel7_src 0 0
+vgsel6 gsel6_src 0 0
+vgsel5 gsel5_src 0 0
+vgsel4 gsel4_src 0 0
+vgsel3 gsel3_src 0 0
+vgsel2 gsel2_src 0 0
+vgsel1 gsel1_src 0 0
+vgsel0 gsel0_src 0 {vdd}
+rgsel7 gsel7_src gsel7 1k
+rgsel6 gsel6_src gsel6 1k
+rgsel5 gsel5_src gsel5 1k
+rgsel4 gsel4_src gsel4 1k
+rgsel3 gsel3_src gsel3 1k
+rgsel2 gsel2_src gsel2 1k
+rgsel1 gsel1_src gsel1 1k
+rgsel0 gsel0_src gsel0 1k
+
+* enables held as during the search, the clock low
+vref_en ref_en_src 0 {vdd}
+vrep_en rep_en_src 0 {vdd}
+vcmp_en cmp_en_src 0 0
+vclk clk_src 0 0
+rref_en ref_en_src ref_en 1k
+rrep_en rep_en_src rep_en 1k
+rcmp_en cmp_en_src cmp_en 1k
+rclk clk_src clk 1k
+vreference_enable reference_enable 0 {vdd}
+
+* temperature probe for the control script only
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1meg
+
+.control
+set num_threads=1
+* values cross analyses as shell variables, because each analysis makes a new current plot
+let vd_vector = @vlevel[dc]
+set vd = "$&vd_vector"
+set typical_code = 22
+
+op
+let corner_temp_vector = v(temperature)
+set corner_temp = "$&corner_temp_vector"
+set cross_temp = 85
+if $corner_temp >= 27
+  set cross_temp = -40
+end
+
+set pass = 0
+while $pass < 2
+  if $pass = 0
+    option temp = $cross_temp
+  else
+    option temp = $corner_temp
+  end
+  set code = 0
+  set bit = 32
+  while $bit >= 1
+    let trial = $code + $bit
+    let level5 = $vd * (floor(trial / 32) - 2 * floor(trial / 64))
+    let level4 = $vd * (floor(trial / 16) - 2 * floor(trial / 32))
+    let level3 = $vd * (floor(trial / 8) - 2 * floor(trial / 16))
+    let level2 = $vd * (floor(trial / 4) - 2 * floor(trial / 8))
+    let level1 = $vd * (floor(trial / 2) - 2 * floor(trial / 4))
+    let level0 = $vd * (trial - 2 * floor(trial / 2))
+    alter vtrim5 dc = $&level5
+    alter vtrim4 dc = $&level4
+    alter vtrim3 dc = $&level3
+    alter vtrim2 dc = $&level2
+    alter vtrim1 dc = $&level1
+    alter vtrim0 dc = $&level0
+    set trial_value = "$&trial"
+    op
+    if v(xdut.vrep) < v(xdut.vref)
+      set code = $trial_value
+    end
+    let next_bit = floor($bit / 2)
+    set bit = "$&next_bit"
+  end
+  if $code = 0
+    set code = $typical_code
+  end
+  if $code = 63
+    set code = $typical_code
+  end
+  if $pass = 0
+    set cross_code = $code
+  end
+  let next_pass = $pass + 1
+  set pass = "$&next_pass"
+end
+echo "search_code = $code"
+echo "search_cross_code = $cross_code"
+
+* hold the code found at the corner and release the reference, as after done
+let level5 = $vd * (floor($code / 32) - 2 * floor($code / 64))
+let level4 = $vd * (floor($code / 16) - 2 * floor($code / 32))
+let level3 = $vd * (floor($code / 8) - 2 * floor($code / 16))
+let level2 = $vd * (floor($code / 4) - 2 * floor($code / 8))
+let level1 = $vd * (floor($code / 2) - 2 * floor($code / 4))
+let level0 = $vd * ($code - 2 * floor($code / 2))
+alter vtrim5 dc = $&level5
+alter vtrim4 dc = $&level4
+alter vtrim3 dc = $&level3
+alter vtrim2 dc = $&level2
+alter vtrim1 dc = $&level1
+alter vtrim0 dc = $&level0
+alter vref_en dc = 0
+alter vrep_en dc = 0
+alter vreference_enable dc = 0
+.endc

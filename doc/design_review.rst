@@ -1,0 +1,62 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below was shown by a worked case, and the plan was changed for it. The last column names the bench, row or test that now covers the case. A row that names a figure is judged by ``signoff run signoff/coulna.toml`` at every corner unless it says otherwise.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - The DC resistance of the Ls coil (1.5 to 2.1 ohm) lifts M1's source by 3 to 4 mV while its diode's source sits on vss, so M1 runs 3 to 4.5 % below the trimmed current at every corner.
+     - blocks first_stage_current
+     - An rsil ballast equal to Ls's DC resistance is placed under the source of the M1 diode in lna_core.
+     - Row first_stage_current (``cal.ifirst_err_pct``) at every corner with 10 mismatch samples.
+   * - 2
+     - M1's mismatch to its diode was budgeted at the wrong gm/Id and without the kit's per-instance length mismatch, giving 7 to 11 % against 5 %.
+     - blocks first_stage_current
+     - M1 at L = 0.35 um and its 1:1 diode are each 8 repeated instances of one device.
+     - Row first_stage_current with samples, and the rows m1_repeated and m1_diode_repeated (``instances`` bench), which fail when either device is a single instance or carries m.
+   * - 3
+     - With M2's gate on vdd, the drain of M1 and the drain of its diode differ by up to 0.25 V, and the trim copies drain into different voltages, so M1 runs 6 to 12 % high at ff_cold.
+     - blocks first_stage_current
+     - One derived cascode bias drives M2, M4 and the cascode copies above the diodes. The trim units are cascoded with one shared gate.
+     - Row first_stage_current at ff_cold and ss_cold.
+   * - 4
+     - The gain range at ss_hot falls to 9.2 to 10.3 dB once tank 1 is detuned by cap_cmim at +10 %.
+     - risks gain_range
+     - M_vg is sized for at least 12 dB at ss_hot with the tank detuned.
+     - Row gain_range (``rf.range_db``) at every corner. The crossing of ss with bcs passives is a run outside CI and has not been made yet.
+   * - 5
+     - A reference switched on at release and a pbias kick after the MSB step leave the first decision wrong, giving -19 %.
+     - risks first_stage_current
+     - Two settling edges after release, two periods for the MSB trial, units steered to a dump node, and the reference on before release.
+     - Row cal_cycles, and the ``cal`` bench's ``code_diff`` figure, which compares the transient's code with an operating-point search made in the same run.
+   * - 6
+     - A NAND latch behind a PMOS-input StrongARM is forced high by the reset phase, so every bit is kept and the search ends at code 63.
+     - risks first_stage_current and power
+     - A NOR SR latch follows the StrongARM.
+     - The ``cmp`` bench's ``cmp_hold_errors`` figure, which samples the output through the reset half-period.
+   * - 7
+     - An ideal reference source floats the pin when the switch opens at done, and the transient stops.
+     - risks the cal rows
+     - The bench reference is a PMOS mirror on transistors, switched off one clock cycle after done.
+     - The ``cal`` and ``top`` benches at every corner.
+   * - 8
+     - A missing or wrong reference still ends in done, with a wrong code and no warning.
+     - minor for the rows
+     - cal_ok stays low when the search ends at code 0 or 63, and the trim then takes the typical code.
+     - Not covered yet. The logic bench with cmp stuck low and stuck high is on the pending list.
+   * - 9
+     - The CI time count left out top and the fault reruns. At 2.2 minutes a run, a 2-core machine would pass the 120-minute limit.
+     - minor
+     - One cal transient must take at most 90 s on one core.
+     - The time of one cal transient at ss_cold is stated in the README.

@@ -1,0 +1,53 @@
+import os
+import subprocess
+import sys
+import unittest
+
+HERE = os.path.dirname(__file__)
+SCRIPT = os.path.join(HERE, "..", "benches", "instances.py")
+
+
+def run(case):
+    path = os.path.join(HERE, "cases", case) if case else ""
+    return subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
+
+
+def figures(text):
+    return {name.strip(): int(value) for name, value in
+            (line.split("=") for line in text.splitlines() if "=" in line)}
+
+
+class Instances(unittest.TestCase):
+    def test_repeated(self):
+        result = run("lna_core_repeated.spice")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures(result.stdout), {"m1_instances": 8, "m1_diode_instances": 8})
+
+    def test_single_m1(self):
+        got = figures(run("lna_core_single_m1.spice").stdout)
+        self.assertEqual(got["m1_instances"], 1)
+        self.assertEqual(got["m1_diode_instances"], 1)
+
+    def test_single_diode(self):
+        # the diode then differs from M1's instance, so none of M1's geometry is found
+        got = figures(run("lna_core_single_diode.spice").stdout)
+        self.assertEqual(got["m1_instances"], 8)
+        self.assertLess(got["m1_diode_instances"], 8)
+
+    def test_multiplier_counts_once(self):
+        got = figures(run("lna_core_multiplied.spice").stdout)
+        self.assertEqual(got, {"m1_instances": 1, "m1_diode_instances": 1})
+
+    def test_unterminated(self):
+        result = run("lna_core_unterminated.spice")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_missing(self):
+        result = run("")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
+if __name__ == "__main__":
+    unittest.main()
