@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists test unit clean
 
-all: netlists
+all: netlists cosim
 
 -include mk/*.mk
 
@@ -29,5 +29,5 @@ PYTHON ?= python3
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-test: all unit
+test: all rtl-check unit
 	signoff run signoff/coulna.toml

@@ -16,24 +16,26 @@ vport rf_src 0 0
 xload rf_out 0 mixer_load
 
 xdut vdd 0 rf_in rf_out iref clk rst_n gain2 gain1 gain0 done cal_ok
-+ trim5 trim4 trim3 trim2 trim1 trim0 coulna
++ trim5 trim4 trim3 trim2 trim1 trim0 coulna supply={vdd}
 
 .control
 set num_threads=1
-let vd = @vlevel[dc]
+let vd_vector = @vlevel[dc]
+set vd = "$&vd_vector"
 save v(clk) v(rst_n) v(done) v(cal_ok) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(xsupply.vsource) @l.xdut.xanalog.xls.l1[i] i(xmcu.xreference.vsense)
 tran 2n 20u
 
 * rising edges from reset release to done
-meas tran t_release when v(rst_n)=$&vd/2 rise=1
-meas tran t_done when v(done)=$&vd/2 rise=1
+let half = $vd / 2
+meas tran t_release when v(rst_n)=half rise=1
+meas tran t_done when v(done)=half rise=1
 let done_cycles = 0
 let edge = 1
-while edge <= 20
-  meas tran t_edge when v(clk)=$&vd/2 rise=$&edge
-  if t_edge > t_release
-    if t_edge < t_done + 5n
+while edge le 20
+  meas tran t_edge when v(clk)=half rise=$&edge
+  if t_edge gt t_release
+    if t_edge lt t_done + 5n
       let done_cycles = done_cycles + 1
     end
   end
@@ -48,7 +50,7 @@ let ifirst_err_pct = 100 * (abs(ifirst) / (200 * abs(iref_lent)) - 1)
 echo "ifirst_err_pct = $&ifirst_err_pct"
 
 meas tran isupply avg i(xsupply.vsource) from=17u to=20u
-let power_mw = -1e3 * isupply * vd
+let power_mw = -1e3 * isupply * $vd
 echo "power_mw = $&power_mw"
 
 meas tran b5 find v(trim5) at=19u
@@ -57,10 +59,44 @@ meas tran b3 find v(trim3) at=19u
 meas tran b2 find v(trim2) at=19u
 meas tran b1 find v(trim1) at=19u
 meas tran b0 find v(trim0) at=19u
-let code = 32*(b5 > vd/2) + 16*(b4 > vd/2) + 8*(b3 > vd/2) + 4*(b2 > vd/2) + 2*(b1 > vd/2) + (b0 > vd/2)
+let code = 32 * (b5 gt half) + 16 * (b4 gt half) + 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
+set transient_code = "$&code"
 echo "code = $&code"
 meas tran ok_level find v(cal_ok) at=19u
-let cal_ok = ok_level > vd/2
+let cal_ok = ok_level gt half
 echo "cal_ok = $&cal_ok"
+
+* the same instance searched again in operating points: the bridges that drive the trim
+* and the enables are held at fixed levels, and the reference is lent again
+altermod xdut.xctrl:ctrl_ref_en out_low = $vd
+altermod xdut.xctrl:ctrl_rep_en out_low = $vd
+altermod xmcu:mcu_output out_low = $vd
+set code = 0
+set bit = 32
+while $bit ge 1
+  let trial = $code + $bit
+  let level5 = $vd * (floor(trial / 32) - 2 * floor(trial / 64))
+  let level4 = $vd * (floor(trial / 16) - 2 * floor(trial / 32))
+  let level3 = $vd * (floor(trial / 8) - 2 * floor(trial / 16))
+  let level2 = $vd * (floor(trial / 4) - 2 * floor(trial / 8))
+  let level1 = $vd * (floor(trial / 2) - 2 * floor(trial / 4))
+  let level0 = $vd * (trial - 2 * floor(trial / 2))
+  altermod xdut.xctrl:ctrl_trim5 out_low = $&level5 out_high = $&level5
+  altermod xdut.xctrl:ctrl_trim4 out_low = $&level4 out_high = $&level4
+  altermod xdut.xctrl:ctrl_trim3 out_low = $&level3 out_high = $&level3
+  altermod xdut.xctrl:ctrl_trim2 out_low = $&level2 out_high = $&level2
+  altermod xdut.xctrl:ctrl_trim1 out_low = $&level1 out_high = $&level1
+  altermod xdut.xctrl:ctrl_trim0 out_low = $&level0 out_high = $&level0
+  set trial_value = "$&trial"
+  op
+  if v(xdut.xanalog.vrep) lt v(xdut.xanalog.vref)
+    set code = $trial_value
+  end
+  let next_bit = floor($bit / 2)
+  set bit = "$&next_bit"
+end
+echo "search_code = $code"
+let code_diff = $transient_code - $code
+echo "code_diff = $&code_diff"
 .endc
 .end

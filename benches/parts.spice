@@ -7,9 +7,9 @@ rseries top mid 0.5
 lseries mid vdd 1n
 .ends bench_supply
 
-* the same supply ramped from 0 v at power-up
+* the same supply ramped from 0 v at power-up; operating points still see the full level
 .subckt bench_supply_ramp vdd vss level=1.2 ramp=1u
-vsource top vss pwl(0 0 {ramp} {level})
+vsource top vss dc {level} pwl(0 0 {ramp} {level})
 rseries top mid 0.5
 lseries mid vdd 1n
 .ends bench_supply_ramp

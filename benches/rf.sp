@@ -31,7 +31,7 @@ set noaskquit
 * step 0 with the code found at the corner
 op
 let stage1_current = 1e3 * v(xdut.s1) / v(ls_dc)
-let supply_current = -1e3 * i(xsupply.vsource)
+let supply_current = -1e3 * i(v.xsupply.vsource)
 set stage1_value = "$&stage1_current"
 set supply_value = "$&supply_current"
 ac lin 301 2.3g 2.6g
@@ -45,6 +45,8 @@ let s11worst0 = vecmax(s11curve0[100,180])
 set gain0_value = "$&gain0"
 set s11worst0_value = "$&s11worst0"
 noise v(rf_out) vport lin 3 2.43g 2.45g 1
+* the spectrum is the plot before the integrated noise
+setplot previous
 let nf0 = 10 * log10(1 + inoise_spectrum[1]^2 / (4 * 1.380649e-23 * 290 * 50))
 set nf0_value = "$&nf0"
 destroy all
@@ -83,6 +85,8 @@ ac lin 301 2.3g 2.6g
 let gain_cross = vdb(rf_out)[140] + 20 * log10(2)
 set gain_cross_value = "$&gain_cross"
 noise v(rf_out) vport lin 3 2.43g 2.45g 1
+* the spectrum is the plot before the integrated noise
+setplot previous
 let nf_cross = 10 * log10(1 + inoise_spectrum[1]^2 / (4 * 1.380649e-23 * 290 * 50))
 set nf_cross_value = "$&nf_cross"
 

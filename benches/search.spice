@@ -57,12 +57,12 @@ op
 let corner_temp_vector = v(temperature)
 set corner_temp = "$&corner_temp_vector"
 set cross_temp = 85
-if $corner_temp >= 27
+if $corner_temp ge 27
   set cross_temp = -40
 end
 
 set pass = 0
-while $pass < 2
+while $pass lt 2
   if $pass = 0
     option temp = $cross_temp
   else
@@ -70,7 +70,7 @@ while $pass < 2
   end
   set code = 0
   set bit = 32
-  while $bit >= 1
+  while $bit ge 1
     let trial = $code + $bit
     let level5 = $vd * (floor(trial / 32) - 2 * floor(trial / 64))
     let level4 = $vd * (floor(trial / 16) - 2 * floor(trial / 32))
@@ -86,7 +86,7 @@ while $pass < 2
     alter vtrim0 dc = $&level0
     set trial_value = "$&trial"
     op
-    if v(xdut.vrep) < v(xdut.vref)
+    if v(xdut.vrep) lt v(xdut.vref)
       set code = $trial_value
     end
     let next_bit = floor($bit / 2)

@@ -17,7 +17,7 @@ rport rf_src rf_in 50
 xload rf_out 0 mixer_load
 
 xdut vdd 0 rf_in rf_out iref clk rst_n gain2 gain1 gain0 done cal_ok
-+ trim5 trim4 trim3 trim2 trim1 trim0 coulna
++ trim5 trim4 trim3 trim2 trim1 trim0 coulna supply={vdd}
 
 .control
 set num_threads=1

@@ -1,0 +1,60 @@
+`timescale 1ns/1ps
+
+// one calibration of the model with coulna_ctrl, then its gain at steps 0 and 7
+
+module model_tb;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic [2:0] gain = 3'd0;
+  logic cmp, done, cal_ok, cmp_en, ref_en, rep_en;
+  logic [5:0] trim;
+  logic [7:0] gsel;
+  real iref = 10.0e-6;
+  real vref, vrep, ifirst, gain_db;
+  real gain_max, gain_min, stage1_current;
+  integer edges = 0;
+
+  coulna_ctrl ctrl (
+    .clk(clk), .rst_n(rst_n), .cmp(cmp), .gain(gain),
+    .trim(trim), .gsel(gsel), .done(done), .cal_ok(cal_ok),
+    .cmp_en(cmp_en), .ref_en(ref_en), .rep_en(rep_en)
+  );
+
+  coulna_model analog (
+    .clk(clk), .cmp_en(cmp_en), .ref_en(ref_en), .rep_en(rep_en),
+    .trim(trim), .gsel(gsel), .iref(iref),
+    .cmp(cmp), .vref(vref), .vrep(vrep), .ifirst(ifirst), .gain_db(gain_db)
+  );
+
+  always #500 clk = ~clk;
+
+  initial begin
+    // the bench's reference current, as measured at the corner
+    if (!$value$plusargs("iref=%f", iref))
+      iref = 10.0e-6;
+
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    while (done !== 1'b1 && edges < 20) begin
+      @(posedge clk);
+      edges = edges + 1;
+    end
+    #1;
+    if (done !== 1'b1)
+      $fatal(1, "model_tb: no done after %0d edges", edges);
+    stage1_current = ifirst;
+    gain_max = gain_db;
+    gain = 3'd7;
+    #1 gain_min = gain_db;
+
+    $display("model_code = %0d", trim);
+    $display("model_cal_ok = %0d", cal_ok);
+    $display("model_done_edges = %0d", edges);
+    $display("model_stage1_current = %.6g", stage1_current);
+    $display("model_gain_max_db = %.6g", gain_max);
+    $display("model_gain_min_db = %.6g", gain_min);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,48 @@
+* coulna_ctrl through d_cosim
+
+.subckt coulna_ctrl vdd vss clk rst_n cmp gain2 gain1 gain0
++ trim5 trim4 trim3 trim2 trim1 trim0
++ gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0
++ done cal_ok cmp_en ref_en rep_en
++ params: supply=1.2
+
+* inputs, thresholds at half the supply
+ainputs [%vd(gain2 vss) %vd(gain1 vss) %vd(gain0 vss) %vd(cmp vss) %vd(rst_n vss) %vd(clk vss)]
++ [d_gain2 d_gain1 d_gain0 d_cmp d_rst_n d_clk] ctrl_input
+.model ctrl_input adc_bridge in_low={supply/2} in_high={supply/2}
+
+* d_cosim takes each vector from its most significant bit down
+actrl [d_gain2 d_gain1 d_gain0 d_cmp d_rst_n d_clk]
++ [d_rep_en d_ref_en d_cmp_en d_cal_ok d_done
++  d_gsel7 d_gsel6 d_gsel5 d_gsel4 d_gsel3 d_gsel2 d_gsel1 d_gsel0
++  d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] ctrl_logic
+.model ctrl_logic d_cosim simulation="$ROOT/build/cosim/coulna_ctrl_cosim.so"
+
+* outputs at vss and vdd levels
+* the trim bits and the reference enables have a bridge model each, so that a bench can hold
+* them with altermod for its operating-point search of the same instance
+aoutputs [d_cmp_en d_cal_ok d_done
++  d_gsel7 d_gsel6 d_gsel5 d_gsel4 d_gsel3 d_gsel2 d_gsel1 d_gsel0]
++ [%vd(cmp_en vss) %vd(cal_ok vss) %vd(done vss)
++  %vd(gsel7 vss) %vd(gsel6 vss) %vd(gsel5 vss) %vd(gsel4 vss)
++  %vd(gsel3 vss) %vd(gsel2 vss) %vd(gsel1 vss) %vd(gsel0 vss)]
++ ctrl_output
+atrim5 [d_trim5] [%vd(trim5 vss)] ctrl_trim5
+atrim4 [d_trim4] [%vd(trim4 vss)] ctrl_trim4
+atrim3 [d_trim3] [%vd(trim3 vss)] ctrl_trim3
+atrim2 [d_trim2] [%vd(trim2 vss)] ctrl_trim2
+atrim1 [d_trim1] [%vd(trim1 vss)] ctrl_trim1
+atrim0 [d_trim0] [%vd(trim0 vss)] ctrl_trim0
+aref_en [d_ref_en] [%vd(ref_en vss)] ctrl_ref_en
+arep_en [d_rep_en] [%vd(rep_en vss)] ctrl_rep_en
+.model ctrl_output dac_bridge out_low=0 out_high={supply}
+.model ctrl_trim5 dac_bridge out_low=0 out_high={supply}
+.model ctrl_trim4 dac_bridge out_low=0 out_high={supply}
+.model ctrl_trim3 dac_bridge out_low=0 out_high={supply}
+.model ctrl_trim2 dac_bridge out_low=0 out_high={supply}
+.model ctrl_trim1 dac_bridge out_low=0 out_high={supply}
+.model ctrl_trim0 dac_bridge out_low=0 out_high={supply}
+.model ctrl_ref_en dac_bridge out_low=0 out_high={supply}
+.model ctrl_rep_en dac_bridge out_low=0 out_high={supply}
+
+.ends coulna_ctrl
