@@ -23,7 +23,8 @@ set num_threads=1
 let vd_vector = @vlevel[dc]
 set vd = "$&vd_vector"
 save v(clk) v(rst_n) v(done) v(cal_ok) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ i(xsupply.vsource) @l.xdut.xanalog.xls.l1[i] i(xmcu.xreference.vsense)
++ i(v.xsupply.vsource) i(l.xdut.xanalog.xls.l1) i(v.xmcu.xreference.vsense)
++ v(xdut.xanalog.vrep) v(xdut.xanalog.vref)
 tran 2n 20u
 
 * rising edges from reset release to done
@@ -32,7 +33,8 @@ meas tran t_release when v(rst_n)=half rise=1
 meas tran t_done when v(done)=half rise=1
 let done_cycles = 0
 let edge = 1
-while edge le 20
+* the clock's last edge before 20 us is its 19th
+while edge le 19
   meas tran t_edge when v(clk)=half rise=$&edge
   if t_edge gt t_release
     if t_edge lt t_done + 5n
@@ -44,12 +46,12 @@ end
 echo "done_cycles = $&done_cycles"
 
 * first-stage current against 200 times the reference lent during the search
-meas tran iref_lent avg i(xmcu.xreference.vsense) from=6u to=8u
-meas tran ifirst avg @l.xdut.xanalog.xls.l1[i] from=17u to=20u
+meas tran iref_lent avg i(v.xmcu.xreference.vsense) from=6u to=8u
+meas tran ifirst avg i(l.xdut.xanalog.xls.l1) from=17u to=20u
 let ifirst_err_pct = 100 * (abs(ifirst) / (200 * abs(iref_lent)) - 1)
 echo "ifirst_err_pct = $&ifirst_err_pct"
 
-meas tran isupply avg i(xsupply.vsource) from=17u to=20u
+meas tran isupply avg i(v.xsupply.vsource) from=17u to=20u
 let power_mw = -1e3 * isupply * $vd
 echo "power_mw = $&power_mw"
 

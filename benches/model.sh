@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# model bench: block runs at the corner, the fit, the real-number model and the transistor gain
 set -euo pipefail
 
 root=$(pwd)
@@ -18,9 +17,9 @@ fail() {
   exit 1
 }
 
-coils=$($fit coils spice/coulna_analog.spice)
-read -r bias_node bias_w bias_l bias_b < <($fit resistor "$netlist")
-[ -n "$bias_b" ] || fail "no beta multiplier resistor in $netlist"
+coils=$($fit coils spice/coulna_analog.spice) || fail "no coils in spice/coulna_analog.spice"
+resistor=$($fit resistor "$netlist") || fail "no beta multiplier resistor in $netlist"
+read -r bias_node bias_w bias_l bias_b <<< "$resistor"
 
 # deck NAME: the title, the corner, the cells and the coils, then the deck's body
 deck() {
@@ -57,11 +56,17 @@ wait "$blocks_job" || fail "block run failed"
 simulate bias
 
 # fit and the model
-$fit fit "$temp" "$work/blocks.log" "$work/bias.log" > "$work/model_parameters.txt"
+$fit fit "$temp" "$work/blocks.log" "$work/bias.log" > "$work/model_parameters.txt" \
+  || fail "the block runs could not be fitted"
 iref=$(sed -n 's/^reference_current = //p' "$work/bias.log")
 [ -n "$iref" ] || fail "no reference current in $work/bias.log"
 iverilog -g2012 -o "$work/model.vvp" model/coulna_model.sv rtl/coulna_ctrl.sv benches/model/model_tb.sv
-vvp -n "$work/model.vvp" "+coulna_parameters=$work/model_parameters.txt" "+iref=$iref" > "$work/model.log"
+vvp -n "$work/model.vvp" "+coulna_parameters=$work/model_parameters.txt" "+iref=$iref" > "$work/model.log" \
+  || fail "the model stopped, see $work/model.log"
 grep -q '^model_gain_max_db = ' "$work/model.log" || fail "the model printed no gain, see $work/model.log"
 
 $fit compare "$work/model.log" "$work/reference.log"
+
+# the fitted figures that set the gain
+awk '$1 ~ /^(slope_factor|unit_gain|copy1_ratio|copy2_ratio|stage1_transfer1|stage2_transfer1|tank1_re|tank1_im|tank2)$/ {
+  print "fit_" $1 " = " $2 }' "$work/model_parameters.txt"

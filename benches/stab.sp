@@ -21,28 +21,60 @@ xdut vdd 0 rf_in rf_out iref clk trim5 trim4 trim3 trim2 trim1 trim0
 .control
 set noaskquit
 
-* step 0
-op
-sp dec 100 0.1g 20g
-let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
-let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * (real(s_1_1) - j(imag(s_1_1)))) + mag(s_1_2 * s_2_1))
-let mu0 = vecmin(mu)
-set mu0_value = "$&mu0"
-destroy all
+* steps 0 and 7 with the code found at the corner, then with the code found at the other end
+* of the temperature range
+* cases 1 to 4: corner code at steps 0 and 7, other code at steps 7 and 0
+set cases = ( 1 2 3 4 )
+set mu_values = ( )
+set worst_values = ( )
+foreach case $cases
+  if $case = 3
+    let level5 = $vd * (floor($cross_code / 32) - 2 * floor($cross_code / 64))
+    let level4 = $vd * (floor($cross_code / 16) - 2 * floor($cross_code / 32))
+    let level3 = $vd * (floor($cross_code / 8) - 2 * floor($cross_code / 16))
+    let level2 = $vd * (floor($cross_code / 4) - 2 * floor($cross_code / 8))
+    let level1 = $vd * (floor($cross_code / 2) - 2 * floor($cross_code / 4))
+    let level0 = $vd * ($cross_code - 2 * floor($cross_code / 2))
+    alter vtrim5 dc = $&level5
+    alter vtrim4 dc = $&level4
+    alter vtrim3 dc = $&level3
+    alter vtrim2 dc = $&level2
+    alter vtrim1 dc = $&level1
+    alter vtrim0 dc = $&level0
+  end
+  if $case = 2
+    alter vgsel0 dc = 0
+    alter vgsel7 dc = $vd
+  end
+  if $case = 4
+    alter vgsel7 dc = 0
+    alter vgsel0 dc = $vd
+  end
+  op
+  sp dec 100 0.1g 20g
+  let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+  let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * (real(s_1_1) - j(imag(s_1_1)))) + mag(s_1_2 * s_2_1))
+  let mu_case = vecmin(mu)
+  let index = 0
+  let worst_at = 0
+  while index lt length(mu)
+    if mu[index] le mu_case
+      let worst_at = real(frequency[index]) / 1e9
+    end
+    let index = index + 1
+  end
+  set mu_values = ( $mu_values "$&mu_case" )
+  set worst_values = ( $worst_values "$&worst_at" )
+  destroy all
+end
 
-* step 7
-alter vgsel0 dc = 0
-alter vgsel7 dc = $vd
-op
-sp dec 100 0.1g 20g
-let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
-let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * (real(s_1_1) - j(imag(s_1_1)))) + mag(s_1_2 * s_2_1))
-let mu7 = vecmin(mu)
-set mu7_value = "$&mu7"
-
-let mu_min = min($mu0_value, $mu7_value)
+let mu_min = min($mu_values[1], $mu_values[2])
+let mu_cross = min($mu_values[3], $mu_values[4])
 echo "mu_min = $&mu_min"
-echo "mu_step0 = $mu0_value"
-echo "mu_step7 = $mu7_value"
+echo "mu_step0 = $mu_values[1]"
+echo "mu_step7 = $mu_values[2]"
+echo "mu_cross = $&mu_cross"
+echo "mu_step0_ghz = $worst_values[1]"
+echo "mu_step7_ghz = $worst_values[2]"
 .endc
 .end

@@ -16,12 +16,17 @@ vport rf_src 0 dc 0 sin(0 2m 2.44g 13u)
 rport rf_src rf_in 50
 xload rf_out 0 mixer_load
 
+* breakpoints every 10 ps once the tone is on, since the time step is 2 ns before it
+vsteps steps 0 pwl(0 0 5p 1m 10p 0) td=13u r=0
+rsteps steps 0 1meg
+
 xdut vdd 0 rf_in rf_out iref clk rst_n gain2 gain1 gain0 done cal_ok
 + trim5 trim4 trim3 trim2 trim1 trim0 coulna supply={vdd}
 
 .control
 set num_threads=1
-let vd = @vlevel[dc]
+let vd_vector = @vlevel[dc]
+set vd = "$&vd_vector"
 save v(rf_out) v(rf_src) v(done)
 tran 2n 13.03u
 
@@ -41,6 +46,11 @@ let out_amplitude = sqrt(out_c^2 + out_s^2)
 let incident_amplitude = sqrt(src_c^2 + src_s^2) / 2
 let gain_db = db(out_amplitude / incident_amplitude)
 echo "gain_db = $&gain_db"
-meas tran t_done when v(done)=$&vd/2 rise=1
+
+* done must have risen before the tone
+let half = $vd / 2
+meas tran t_done when v(done)=half rise=1
+let done_us = t_done * 1e6
+echo "top_done_us = $&done_us"
 .endc
 .end

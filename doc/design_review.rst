@@ -24,7 +24,7 @@ Findings on the plan
      - M1's mismatch to its diode was budgeted at the wrong gm/Id and without the kit's per-instance length mismatch, giving 7 to 11 % against 5 %.
      - blocks first_stage_current
      - M1 at L = 0.35 um and its 1:1 diode are each 8 repeated instances of one device.
-     - Row first_stage_current with samples, and the rows m1_repeated and m1_diode_repeated (``instances`` bench), which fail when either device is a single instance or carries m.
+     - Row first_stage_current with samples, and the project's rows m1_instances and m1_diode_instances (``instances`` bench), which fail when either device is a single instance or carries m.
    * - 3
      - With M2's gate on vdd, the drain of M1 and the drain of its diode differ by up to 0.25 V, and the trim copies drain into different voltages, so M1 runs 6 to 12 % high at ff_cold.
      - blocks first_stage_current
@@ -39,12 +39,12 @@ Findings on the plan
      - A reference switched on at release and a pbias kick after the MSB step leave the first decision wrong, giving -19 %.
      - risks first_stage_current
      - Two settling edges after release, two periods for the MSB trial, units steered to a dump node, and the reference on before release.
-     - Row cal_cycles, and the ``cal`` bench's ``code_diff`` figure, which compares the transient's code with an operating-point search made in the same run.
+     - Row cal_cycles, and the project's row cal_code_agreement (``cal.code_diff``), which compares the transient's code with an operating-point search of the same instance in the same run, within one LSB.
    * - 6
      - A NAND latch behind a PMOS-input StrongARM is forced high by the reset phase, so every bit is kept and the search ends at code 63.
      - risks first_stage_current and power
      - A NOR SR latch follows the StrongARM.
-     - The ``cmp`` bench's ``cmp_hold_errors`` figure, which samples the output through the reset half-period.
+     - The project's row comparator_hold (``cmp.cmp_hold_errors``), which samples the output through the reset half-period.
    * - 7
      - An ideal reference source floats the pin when the switch opens at done, and the transient stops.
      - risks the cal rows
@@ -60,3 +60,33 @@ Findings on the plan
      - minor
      - One cal transient must take at most 90 s on one core.
      - The time of one cal transient at ss_cold is stated in the README.
+
+Second review of the plan
+-------------------------
+
+Three more cases were found by reading the plan and the specification, after the first cut had been started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 10
+     - The code is found once, at power-up, and bias_core's current is proportional to absolute temperature. A part calibrated hot and then cooled to -40 C runs its stages about 35 % low, and one calibrated cold runs about 50 % high when warm, but every rf bench searched again at its own corner temperature.
+     - risks gain_max and nf
+     - The rf and stab benches search twice: once at the other end of the temperature range (85 C for a cold corner, -40 C for the others) and once at the corner. They report gain, NF, stage-1 current and mu with the first code held at the corner temperature.
+     - The project's rows gain_max_cross_temperature, nf_cross_temperature and stability_cross_temperature at every corner. The datasheet states the current drift.
+   * - 11
+     - The start-up figure took its final value from the same ramped run, so a beta multiplier that never starts sits inside its own 5 % band at once and passes.
+     - blocks startup
+     - The final value comes from a separate operating point forced into the conducting state. A ramped run that does not end within 5 % of it is given the whole time after the ramp, and the last entry into the band is timed.
+     - Row startup at both ramp times and every corner.
+   * - 12
+     - The binding RF rows are judged with one drawn cell extracted at a time, while lna_core and gain_device both load tank 1, so the detuning of both together is never simulated.
+     - blocks gain_max once cells are drawn
+     - The rf and stab benches are to run with lna_core, trim_mirror and gain_device extracted together, and the extracted rows are to be judged on that run alone.
+     - Not built yet: no cell is drawn. It stands in signoff/pending.

@@ -1,9 +1,7 @@
 `timescale 1ns/1ps
 
-// Real-number model of coulna_analog: the bias, the replica and comparator of the trim loop,
-// and the lna's voltage gain at 2.44 GHz at each gain step. The defaults are the block fit at tt.
-// A file of "name value" lines, named by +coulna_parameters=FILE, replaces them, for example
-// the model_parameters.txt that the model bench fits at each corner.
+// the defaults are a block fit at tt. A file of "name value" lines named by +coulna_parameters=FILE
+// replaces them, as the model bench does with its own fit at each corner.
 
 module coulna_model (
   input  logic       clk,
@@ -26,31 +24,31 @@ module coulna_model (
   localparam int  BASE_UNITS = 46;
 
   // beta multiplier, n UT ln(K) / R
-  real slope_factor = 1.2956;
+  real slope_factor = 1.2945;
   real area_ratio = 8.0;
-  real bias_res = 12.66e3;
-  real bias_res_tc = -2.1e-4;
+  real bias_res = 16.90e3;
+  real bias_res_tc = 1.69e-4;
   real fit_temp = 27.0;
   real temp = 27.0;
 
   // trim mirror: unit current per core current, copies per unit, comparator
-  real unit_gain = 0.0337;
-  real copy1_ratio = 200.0;
-  real copy2_ratio = 25.0;
-  real ref_res = 30.0e3;
+  real unit_gain = 0.03533;
+  real copy1_ratio = 199.89;
+  real copy2_ratio = 24.97;
+  real ref_res = 29.36e3;
   real cmp_offset = 0.0;
   real settle_tau = 70.0;
 
-  // lna: stage currents per bias current, transconductances and tank impedances at 2.44 GHz
+  // lna: stage currents per copy current, tanks at 2.44 GHz, and each stage's short-circuit
+  // transfer at three stage currents (A/V incident for stage 1, A/V at tank 1 for stage 2)
   real stage1_ratio = 0.9897;
   real stage2_ratio = 7.992;
-  real gm1_per_amp = 9.199;
-  real input_gain = 1.891;
-  real cascode1 = 1.048;
+  real stage1_current [0:2] = '{1.0148e-3, 1.9848e-3, 2.9478e-3};
+  real stage1_transfer [0:2] = '{0.027881, 0.036189, 0.040662};
+  real stage2_current [0:2] = '{1.0141e-3, 1.9973e-3, 2.9810e-3};
+  real stage2_transfer [0:2] = '{0.0097586, 0.015072, 0.018550};
   real tank1_re = 252.3;
   real tank1_im = 55.23;
-  real coupling2 = 0.8158;
-  real gm3_per_amp = 9.251;
   real tank2 = 218.6;
 
   // shunt of the gain device on tank 1 at each step, siemens
@@ -88,13 +86,20 @@ module coulna_model (
         "settle_tau":   settle_tau = value;
         "stage1_ratio": stage1_ratio = value;
         "stage2_ratio": stage2_ratio = value;
-        "gm1_per_amp":  gm1_per_amp = value;
-        "input_gain":   input_gain = value;
-        "cascode1":     cascode1 = value;
+        "stage1_current0": stage1_current[0] = value;
+        "stage1_current1": stage1_current[1] = value;
+        "stage1_current2": stage1_current[2] = value;
+        "stage1_transfer0": stage1_transfer[0] = value;
+        "stage1_transfer1": stage1_transfer[1] = value;
+        "stage1_transfer2": stage1_transfer[2] = value;
+        "stage2_current0": stage2_current[0] = value;
+        "stage2_current1": stage2_current[1] = value;
+        "stage2_current2": stage2_current[2] = value;
+        "stage2_transfer0": stage2_transfer[0] = value;
+        "stage2_transfer1": stage2_transfer[1] = value;
+        "stage2_transfer2": stage2_transfer[2] = value;
         "tank1_re":     tank1_re = value;
         "tank1_im":     tank1_im = value;
-        "coupling2":    coupling2 = value;
-        "gm3_per_amp":  gm3_per_amp = value;
         "tank2":        tank2 = value;
         "shunt_g0": shunt_g[0] = value;
         "shunt_g1": shunt_g[1] = value;
@@ -157,26 +162,34 @@ module coulna_model (
     return stage1_ratio * lna1_current(code);
   endfunction
 
+  // straight lines in log-log between the fitted points, extended beyond them
+  function automatic real power_law(input real x, input real x0, input real x1, input real x2,
+                                    input real y0, input real y1, input real y2);
+    if (x < x1)
+      return y0 * $exp($ln(y1 / y0) * $ln(x / x0) / $ln(x1 / x0));
+    return y1 * $exp($ln(y2 / y1) * $ln(x / x1) / $ln(x2 / x1));
+  endfunction
+
+  function automatic real stage1_gain(input real current);
+    return power_law(current, stage1_current[0], stage1_current[1], stage1_current[2],
+                     stage1_transfer[0], stage1_transfer[1], stage1_transfer[2]);
+  endfunction
+
+  function automatic real stage2_gain(input real current);
+    return power_law(current, stage2_current[0], stage2_current[1], stage2_current[2],
+                     stage2_transfer[0], stage2_transfer[1], stage2_transfer[2]);
+  endfunction
+
   // incident voltage to output, tank 1 loaded by the gain device's shunt at the step
   function automatic real voltage_gain(input logic [5:0] code, input integer step);
     real transconductance1, transconductance2, magnitude, conductance, susceptance;
-    transconductance1 = input_gain * cascode1 * gm1_per_amp * first_stage_current(code);
-    transconductance2 = coupling2 * gm3_per_amp * stage2_ratio * lna2_current(code);
+    transconductance1 = stage1_gain(first_stage_current(code));
+    transconductance2 = stage2_gain(stage2_ratio * lna2_current(code));
     magnitude = tank1_re * tank1_re + tank1_im * tank1_im;
     conductance = tank1_re / magnitude + shunt_g[step];
     susceptance = -tank1_im / magnitude + shunt_b[step];
     return transconductance1 * transconductance2 * tank2
          / $sqrt(conductance * conductance + susceptance * susceptance);
-  endfunction
-
-  // code of the replica nearest the reference, for checks of the search
-  function automatic integer ideal_code(input real reference);
-    integer best;
-    best = 0;
-    for (integer code = 1; code < 64; code++)
-      if ($abs(replica_current(6'(code)) - reference) < $abs(replica_current(6'(best)) - reference))
-        best = code;
-    return best;
   endfunction
 
   function automatic integer step_of(input logic [7:0] select);

@@ -1,25 +1,27 @@
-coulna model bench: lna stages and gain steps as blocks, dc, 1 mhz and 2.44 ghz
+coulna model bench: lna stages at three biases and gain steps as blocks, dc and 2.44 ghz
 .include $ROOT/spice/coil.spice
 .include $ROOT/benches/parts.spice
 .include $ROOT/benches/model/parts.spice
 
-* stage 1 short-circuit current at tank 1, driven from the port
-vport1 port1 0 dc 0 ac 1
-rport1 port1 in1 50
-xlna1 in1 g1_1 s1_1 d1_1 out1 vdd1 ilna1_1 ilna2_1 icas1 model_lna
-xbias1 vdd1 0 ilna1_1 ilna2_1 icas1 model_bias
-cshort1 d1_1 short1 1m
-vshort1 short1 0 0
-
-* stage 1 transconductance at 1 mhz, gate driven and source grounded
-rport2 in2 0 50
-xlna2 in2 g1_2 s1_2 d1_2 out2 vdd2 ilna1_2 ilna2_2 icas2 model_lna
-xbias2 vdd2 0 ilna1_2 ilna2_2 icas2 model_bias
-vdrive2 drive2 0 dc 0 ac 1
-cdrive2 drive2 g1_2 1m
-cground2 s1_2 0 1m
-cshort2 d1_2 short2 1m
-vshort2 short2 0 0
+* stage 1 short-circuit current at tank 1, driven from the port, at half, one and 1.5 times the design bias
+vport1_0 port1_0 0 dc 0 ac 1
+rport1_0 port1_0 in1_0 50
+xlna1_0 in1_0 g1_1_0 s1_1_0 d1_1_0 out1_0 vdd1_0 ilna1_1_0 ilna2_1_0 icas1_0 model_lna
+xbias1_0 vdd1_0 0 ilna1_1_0 ilna2_1_0 icas1_0 model_bias scale=0.5
+cshort1_0 d1_1_0 short1_0 1m
+vshort1_0 short1_0 0 0
+vport1_1 port1_1 0 dc 0 ac 1
+rport1_1 port1_1 in1_1 50
+xlna1_1 in1_1 g1_1_1 s1_1_1 d1_1_1 out1_1 vdd1_1 ilna1_1_1 ilna2_1_1 icas1_1 model_lna
+xbias1_1 vdd1_1 0 ilna1_1_1 ilna2_1_1 icas1_1 model_bias scale=1
+cshort1_1 d1_1_1 short1_1 1m
+vshort1_1 short1_1 0 0
+vport1_2 port1_2 0 dc 0 ac 1
+rport1_2 port1_2 in1_2 50
+xlna1_2 in1_2 g1_1_2 s1_1_2 d1_1_2 out1_2 vdd1_2 ilna1_1_2 ilna2_1_2 icas1_2 model_lna
+xbias1_2 vdd1_2 0 ilna1_1_2 ilna2_1_2 icas1_2 model_bias scale=1.5
+cshort1_2 d1_1_2 short1_2 1m
+vshort1_2 short1_2 0 0
 
 * tank 1 without the gain device, port terminated
 rport3 in3 0 50
@@ -27,14 +29,28 @@ xlna3 in3 g1_3 s1_3 d1_3 out3 vdd3 ilna1_3 ilna2_3 icas3 model_lna
 xbias3 vdd3 0 ilna1_3 ilna2_3 icas3 model_bias
 iinject3 0 d1_3 dc 0 ac 1
 
-* stage 2 short-circuit current at tank 2, driven at tank 1
-rport5 in5 0 50
-xlna5 in5 g1_5 s1_5 d1_5 out5 vdd5 ilna1_5 ilna2_5 icas5 model_lna
-xbias5 vdd5 0 ilna1_5 ilna2_5 icas5 model_bias
-vdrive5 drive5 0 dc 0 ac 1
-cdrive5 drive5 d1_5 1m
-cshort5 out5 short5 1m
-vshort5 short5 0 0
+* stage 2 short-circuit current at tank 2, driven at tank 1, at the same three biases
+rport5_0 in5_0 0 50
+xlna5_0 in5_0 g1_5_0 s1_5_0 d1_5_0 out5_0 vdd5_0 ilna1_5_0 ilna2_5_0 icas5_0 model_lna
+xbias5_0 vdd5_0 0 ilna1_5_0 ilna2_5_0 icas5_0 model_bias scale=0.5
+vdrive5_0 drive5_0 0 dc 0 ac 1
+cdrive5_0 drive5_0 d1_5_0 1m
+cshort5_0 out5_0 short5_0 1m
+vshort5_0 short5_0 0 0
+rport5_1 in5_1 0 50
+xlna5_1 in5_1 g1_5_1 s1_5_1 d1_5_1 out5_1 vdd5_1 ilna1_5_1 ilna2_5_1 icas5_1 model_lna
+xbias5_1 vdd5_1 0 ilna1_5_1 ilna2_5_1 icas5_1 model_bias scale=1
+vdrive5_1 drive5_1 0 dc 0 ac 1
+cdrive5_1 drive5_1 d1_5_1 1m
+cshort5_1 out5_1 short5_1 1m
+vshort5_1 short5_1 0 0
+rport5_2 in5_2 0 50
+xlna5_2 in5_2 g1_5_2 s1_5_2 d1_5_2 out5_2 vdd5_2 ilna1_5_2 ilna2_5_2 icas5_2 model_lna
+xbias5_2 vdd5_2 0 ilna1_5_2 ilna2_5_2 icas5_2 model_bias scale=1.5
+vdrive5_2 drive5_2 0 dc 0 ac 1
+cdrive5_2 drive5_2 d1_5_2 1m
+cshort5_2 out5_2 short5_2 1m
+vshort5_2 short5_2 0 0
 
 * tank 2 with tank 1 grounded
 rport6 in6 0 50
@@ -75,19 +91,27 @@ vgain7 dg7 0 dc {vdd} ac 1
 set num_threads=1
 set noaskquit
 op
-if length(v(out1)) = 0
+if length(v(out1_1)) = 0
   echo "error: no operating point"
   quit 1
 end
 
 * dc currents, amperes
-let stage1_current = i(v.xlna2.vdrain1)
-let lna1_current = i(v.xlna2.vsense1)
-let stage2_current = i(v.xlna5.vdrain2)
-let lna2_current = i(v.xlna5.vsense2)
-echo "stage1_current = $&stage1_current"
+let stage1_current0 = i(v.xlna1_0.vdrain1)
+let stage1_current1 = i(v.xlna1_1.vdrain1)
+let stage1_current2 = i(v.xlna1_2.vdrain1)
+let lna1_current = i(v.xlna1_1.vsense1)
+let stage2_current0 = i(v.xlna5_0.vdrain2)
+let stage2_current1 = i(v.xlna5_1.vdrain2)
+let stage2_current2 = i(v.xlna5_2.vdrain2)
+let lna2_current = i(v.xlna5_1.vsense2)
+echo "stage1_current0 = $&stage1_current0"
+echo "stage1_current1 = $&stage1_current1"
+echo "stage1_current2 = $&stage1_current2"
 echo "lna1_current = $&lna1_current"
-echo "stage2_current = $&stage2_current"
+echo "stage2_current0 = $&stage2_current0"
+echo "stage2_current1 = $&stage2_current1"
+echo "stage2_current2 = $&stage2_current2"
 echo "lna2_current = $&lna2_current"
 let step = 0
 while step < 8
@@ -96,23 +120,19 @@ while step < 8
   let step = step + 1
 end
 
-* stage 1 transconductance through its cascode at 1 mhz
-ac lin 1 1meg 1meg
-let gm1 = mag(i(vshort2) / (v(g1_2) - v(s1_2)))
-echo "gm1 = $&gm1"
-destroy all
-
 ac lin 1 2.44g 2.44g
 if abs(frequency - 2.44e9) > 1e3
   echo "error: 2.44 GHz is not the analysis point"
   quit 1
 end
 
-* stage 1, incident voltage 0.5 V
-let stage1_transfer = mag(i(vshort1)) / 0.5
-let input_gain = mag(v(g1_1) - v(s1_1)) / 0.5
-echo "stage1_transfer = $&stage1_transfer"
-echo "input_gain = $&input_gain"
+* stage 1 short-circuit current per volt incident, which is half the port's open-circuit 1 V
+let stage1_transfer0 = mag(i(vshort1_0)) / 0.5
+let stage1_transfer1 = mag(i(vshort1_1)) / 0.5
+let stage1_transfer2 = mag(i(vshort1_2)) / 0.5
+echo "stage1_transfer0 = $&stage1_transfer0"
+echo "stage1_transfer1 = $&stage1_transfer1"
+echo "stage1_transfer2 = $&stage1_transfer2"
 
 * tank 1, ohms
 let tank1_re = real(v(d1_3))
@@ -120,12 +140,14 @@ let tank1_im = imag(v(d1_3))
 echo "tank1_re = $&tank1_re"
 echo "tank1_im = $&tank1_im"
 
-* stage 2 and tank 2
-let stage2_transfer = mag(i(vshort5))
-let coupling2 = mag(v(xlna5.xcore.g3))
+* stage 2 short-circuit current per volt at tank 1, and tank 2
+let stage2_transfer0 = mag(i(vshort5_0))
+let stage2_transfer1 = mag(i(vshort5_1))
+let stage2_transfer2 = mag(i(vshort5_2))
 let tank2 = mag(v(out6))
-echo "stage2_transfer = $&stage2_transfer"
-echo "coupling2 = $&coupling2"
+echo "stage2_transfer0 = $&stage2_transfer0"
+echo "stage2_transfer1 = $&stage2_transfer1"
+echo "stage2_transfer2 = $&stage2_transfer2"
 echo "tank2 = $&tank2"
 
 * gain device admittance into tank 1, siemens

@@ -1,5 +1,3 @@
-"""Parameters of the real-number model from the model bench's block runs, and its figures."""
-
 import math
 import re
 import sys
@@ -10,6 +8,7 @@ KELVIN = 273.15
 BASE_UNITS = 46
 AREA_RATIO = 8.0
 FIT_CODES = (0, 22, 63)
+BIAS_POINTS = range(3)
 STEPS = range(8)
 COILS = {"xlg": "lg", "xls": "ls", "xld1": "ld1", "xld2": "ld2"}
 
@@ -97,6 +96,16 @@ def least_squares_ratio(measured, basis):
     return sum(m * b for m, b in zip(measured, basis)) / sum(b * b for b in basis)
 
 
+def linear_law(name, measured, basis, tolerance=0.02):
+    """The ratio of a current to its law, failing where one code strays from it."""
+    ratio = least_squares_ratio(measured, basis)
+    for code, m, b in zip(FIT_CODES, measured, basis):
+        error = m / (ratio * b) - 1
+        if abs(error) > tolerance:
+            raise FitError(f"{name} at code {code} is {100 * error:+.1f} % off its linear law")
+    return ratio
+
+
 def fit(figures, temp):
     parameters = {}
 
@@ -115,36 +124,30 @@ def fit(figures, temp):
 
     # trim mirror: replica and lna copies against B + code units
     replica = [need(figures, f"replica_c{code}") for code in FIT_CODES]
-    unit = least_squares_ratio(replica, [BASE_UNITS + code for code in FIT_CODES])
+    unit = linear_law("replica", replica, [BASE_UNITS + code for code in FIT_CODES])
     lna1 = [need(figures, f"lna1_c{code}") for code in FIT_CODES]
     lna2 = [need(figures, f"lna2_c{code}") for code in FIT_CODES]
     parameters["unit_gain"] = unit / core_current
-    parameters["copy1_ratio"] = least_squares_ratio(
-        lna1, [unit * (BASE_UNITS + code + 0.5) for code in FIT_CODES])
-    parameters["copy2_ratio"] = least_squares_ratio(
-        lna2, [unit * (BASE_UNITS + code) for code in FIT_CODES])
+    parameters["copy1_ratio"] = linear_law(
+        "lna1", lna1, [unit * (BASE_UNITS + code + 0.5) for code in FIT_CODES])
+    parameters["copy2_ratio"] = linear_law(
+        "lna2", lna2, [unit * (BASE_UNITS + code) for code in FIT_CODES])
     parameters["ref_res"] = need(figures, "ref_res")
 
-    # stage 1
-    stage1_current = need(figures, "stage1_current")
-    gm1 = need(figures, "gm1")
-    input_gain = need(figures, "input_gain")
-    parameters["stage1_ratio"] = stage1_current / need(figures, "lna1_current")
-    parameters["gm1_per_amp"] = gm1 / stage1_current
-    parameters["input_gain"] = input_gain
-    parameters["cascode1"] = need(figures, "stage1_transfer") / (input_gain * gm1)
+    # stages: short-circuit transfer at 2.44 GHz against the stage current, at three biases
+    for stage, copy in ((1, "lna1_current"), (2, "lna2_current")):
+        currents = [need(figures, f"stage{stage}_current{point}") for point in BIAS_POINTS]
+        if not all(low < high for low, high in zip(currents, currents[1:])):
+            raise FitError(f"stage {stage} currents do not rise with the bias: {currents}")
+        parameters[f"stage{stage}_ratio"] = currents[1] / need(figures, copy)
+        for point in BIAS_POINTS:
+            parameters[f"stage{stage}_current{point}"] = currents[point]
+            parameters[f"stage{stage}_transfer{point}"] = need(figures, f"stage{stage}_transfer{point}")
     parameters["tank1_re"] = need(figures, "tank1_re")
     parameters["tank1_im"] = need(figures, "tank1_im", positive=False)
-
-    # stage 2
-    stage2_current = need(figures, "stage2_current")
-    coupling2 = need(figures, "coupling2")
-    parameters["stage2_ratio"] = stage2_current / need(figures, "lna2_current")
-    parameters["coupling2"] = coupling2
-    parameters["gm3_per_amp"] = need(figures, "stage2_transfer") / coupling2 / stage2_current
     parameters["tank2"] = need(figures, "tank2")
 
-    # gain device, a conductance that rises with the step
+    # gain device admittance at each step
     for step in STEPS:
         parameters[f"shunt_g{step}"] = need(figures, f"shunt_g{step}", positive=False)
         parameters[f"shunt_b{step}"] = need(figures, f"shunt_b{step}", positive=False)

@@ -30,17 +30,18 @@ module model_tb;
   always #500 clk = ~clk;
 
   initial begin
-    // the bench's reference current, as measured at the corner
+    // the reference current and the fit come from the block runs at the corner
     if (!$value$plusargs("iref=%f", iref))
-      iref = 10.0e-6;
+      $fatal(1, "model_tb: no +iref=");
+    if (!$test$plusargs("coulna_parameters="))
+      $fatal(1, "model_tb: no +coulna_parameters=");
 
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     while (done !== 1'b1 && edges < 20) begin
-      @(posedge clk);
+      @(posedge clk) #1;
       edges = edges + 1;
     end
-    #1;
     if (done !== 1'b1)
       $fatal(1, "model_tb: no done after %0d edges", edges);
     stage1_current = ifirst;

@@ -1,10 +1,10 @@
 * lna of the model bench decks, built from its cells as in coulna_analog
 * the deck defines lg, ls, ld1 and ld2 as coulna_analog sets them
 
-* lna bias for the block runs: the stand-in for the trim mirror at the design currents
+* lna bias for the block runs: the stand-in for the trim mirror, at scale times the design currents
 .include ../lna_bias.spice
-.subckt model_bias vdd vss ilna1 ilna2 icas
-xstandin vdd vss ilna1 ilna2 icas lna_bias i1=2m i2=250u i3=20u
+.subckt model_bias vdd vss ilna1 ilna2 icas scale=1
+xstandin vdd vss ilna1 ilna2 icas lna_bias i1={2m*scale} i2={250u*scale} i3=20u
 .ends model_bias
 
 * lna core with its coils, its own bench supply and the mixer switch gates

@@ -2,6 +2,7 @@ coulna model bench: transistor gain at 2.44 ghz, gain steps 0 and 7, on the rf b
 * the rf bench's netlist and its trim search are placed above this line by model.sh
 
 .control
+set num_threads=1
 set noaskquit
 echo "ref_code = $code"
 

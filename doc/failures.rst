@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and the fix that went in. Figures name the bench and corner that showed them.
+
+Amplifier
+---------
+
+M1 bias diode left floating
+   The first lna_core had the diode's drain on its own net with nothing to close the loop, so the operating point put M1 anywhere between cut-off and triode. The diode stack now takes ilna1 on its gate and drain through the cascode copy MD2.
+
+Cascode bias without headroom
+   The first cascode bias stacked two diodes under icas, and at ss_cold the trim copy feeding it left its saturation region. The cascode bias is now derived from an NMOS diode and a local PMOS mirror, so icas needs one threshold of compliance.
+
+Input capacitance too small
+   M1 alone gave 0.29 pF at the gate, so Lg had to exceed 10 nH and its loss cost about 1.5 dB of NF. Cex (0.25 pF, g1 to s1) brings the input to 0.55 pF, with Lg at 6.2 nH and Ls at 1.4 nH.
+
+M1 and its diode at different drain voltages
+   With MD2 the same width as M2, the diode's drain sat 60 mV below M1's, and M1 ran 3 % high. MD2 is 160/0.13 against 100/0.13 for M2, because it runs at a lower Vds.
+
+Ballast current density
+   A narrow rsil ballast ran above the kit's current density for its width. It is now 20 um wide by 4.85 um long.
+
+Gain ladder collapse
+   A ladder fed straight from the supply moved every tap with the supply, and step 7 lost its range at ss_hot. The ladder is referenced to a diode of the gain device's shape, so its taps follow the device's threshold.
+
+Tank Q above 5
+   Tanks of loaded Q near 8 detuned by more than the gain margin with the cap_cmim corners. Rq1 (444 ohm) and Rq2 (330 ohm) hold the loaded Q near 5.
+
+Resistor noise at the port
+   In this ngspice a resistor's temp= is added to the circuit temperature instead of setting it, so a port resistor at 290 K read wrong away from 17 C. The port resistor is noiseless and the noise figure is taken as 1 plus the input-referred noise over 4kT0R.
+
+Bench outputs flooded the figures
+   A ``print all`` in an early rf deck printed every vector under a name, and each was judged as a figure. The decks now echo only the figures.
+
+Calibration and logic
+---------------------
+
+Comparator offset
+   The first StrongARM gave an offset of sigma 4 mV against a 5 mV LSB at vrep. A weak tail (1/2 um) keeps the pair near weak inversion, and the latch pairs are 1 um long, so the latch's offset is divided by a larger gain. The cmp bench gives sigma 0.89 mV.
+
+Wrong decision one edge late
+   An earlier sequence applied the next trial on the same edge that read the comparator for the previous one, so every decision came one trial late. Each edge from the fifth to the tenth now keeps or drops its bit and sets the next trial together.
+
+d_cosim library name
+   ``ngspice vlnggen`` names its output after the first argument ending in .v, and with none writes a bare ``.so``. The Makefile renames it to build/cosim/coulna_ctrl_cosim.so.
+
+Two d_cosim instances in one run
+   Two instances of the Verilator library in one ngspice run share its static state and crash. Every deck holds exactly one coulna_ctrl.
+
+Comparisons in ngspice control scripts
+   ``<`` and ``>`` inside .control are redirections and wrote files named after the right-hand side. The decks use lt, gt, le and ge. String comparison in ``if`` also fails, so the stability deck numbers its cases.
+
+Benches
+-------
+
+Current of a source inside a subcircuit
+   ``i(xsupply.vsource)`` stopped the rf deck with "no such function". A branch current inside a subcircuit is named after its device letter first, as in ``i(v.xsupply.vsource)`` and ``i(l.xdut.xanalog.xls.l1)``.
+
+Noise spectrum plot
+   After ``noise`` the current plot holds the integrated noise, so ``inoise_spectrum`` was not found. The rf deck steps back with ``setplot previous``.
+
+Operating points after a saved transient
+   The cal deck's ``save`` line also limits what each later ``op`` keeps, so vrep and vref were missing in the repeated search and it returned code 0. Both nodes are now in the save list.
+
+A clock edge that does not exist
+   The cal deck measured 20 rising clock edges in a 20 us run that holds 19, and the failed measure voided the run. It now counts 19.
+
+One run folder for two corners
+   Two signoff sim runs of one bench at two corners at once overwrite one run folder. Each bench is run at one corner at a time, or with its own output folder.
+
+Power after calibration
+   The rf and cal benches at tt gave 8.47 mA, 10.16 mW against the specification's 10 mW. Every unselected trim unit still poured its current into its dump node after done, about 2 mA in the two LNA copies.
