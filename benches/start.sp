@@ -23,14 +23,14 @@ rrep_en vdd rep_en 200
 
 * microcontroller reference, a pmos mirror from the bench supply
 iset pset 0 10u
-xpset pset pset vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-xpref iref pset vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xpset pset pset vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xpref iref pset vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * lna bias inputs
 vm1 ilna1 l1 0
-xd1 l1 l1 0 0 sg13_lv_nmos w=140u l=0.35u ng=28
-xd2 ilna2 ilna2 0 0 sg13_lv_nmos w=17.5u l=0.35u ng=4
-xd3 icas icas 0 0 sg13_lv_nmos w=2u l=0.35u ng=1
+xd1 l1 l1 0 0 sg13_lv_nmos w=140u l=0.35u ng=28 as=28.1p ad=26.6p ps=161.24u pd=150.64u
+xd2 ilna2 ilna2 0 0 sg13_lv_nmos w=17.5u l=0.35u ng=4 as=4.6375p ad=3.325p ps=28.37u pd=19.02u
+xd3 icas icas 0 0 sg13_lv_nmos w=2u l=0.35u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * conducting state for the reference operating point only
 .nodeset v(xbias.pcore)={vdd - 0.65} v(xbias.n1)=0.2 v(pbias)={vdd - 0.65} v(pcas)=0.35
@@ -74,6 +74,9 @@ destroy $run
 * a reference point with no current would void every ratio below
 if abs(final) < 1m
   let final = 1
+end
+if abs(final_lna) < 1u
+  let final_lna = 1
 end
 
 * settling from the supply at 95 %

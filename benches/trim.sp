@@ -6,9 +6,10 @@ lsupply supply sl 1n
 rsupply sl vdd 0.5
 vlogic vhi 0 {vdd}
 vcore vdd vcore 0
+vtrim vdd vtrim 0
 
 xbias vcore 0 pbias pcas bias_core
-xtrim vdd 0 pbias pcas t5 t4 t3 t2 t1 t0 ref_en rep_en iref vref vrep ilna1 ilna2 icas trim_mirror
+xtrim vtrim 0 pbias pcas t5 t4 t3 t2 t1 t0 ref_en rep_en iref vref vrep ilna1 ilna2 icas trim_mirror
 
 * code and enables, from logic-level sources with their output resistance
 vt5 t5s 0 0
@@ -30,21 +31,21 @@ rrep_en rep_ens rep_en 200
 
 * microcontroller reference, a pmos mirror from the bench supply
 iset pset 0 10u
-xpset pset pset vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-xpref irefs pset vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xpset pset pset vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xpref irefs pset vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 vmref irefs iref 0
 
 * stage-1 diode stack near 0.55 V, forced for the headroom runs
 vm1 ilna1 l1 0
-xd1 l1 l1 0 0 sg13_lv_nmos w=140u l=0.35u ng=28
+xd1 l1 l1 0 0 sg13_lv_nmos w=140u l=0.35u ng=28 as=28.1p ad=26.6p ps=161.24u pd=150.64u
 rforce l1 lforce 1e12
 vforce lforce 0 0.65
 
 * stage-2 diode and the cascode bias input
 vm2 ilna2 l2 0
-xd2 l2 l2 0 0 sg13_lv_nmos w=17.5u l=0.35u ng=4
+xd2 l2 l2 0 0 sg13_lv_nmos w=17.5u l=0.35u ng=4 as=4.6375p ad=3.325p ps=28.37u pd=19.02u
 vm3 icas l3 0
-xd3 l3 l3 0 0 sg13_lv_nmos w=2u l=0.35u ng=1
+xd3 l3 l3 0 0 sg13_lv_nmos w=2u l=0.35u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 set num_threads=1
@@ -78,6 +79,19 @@ while code < 64
     let v1_22 = {$run}.v(l1)
     let vrep_22 = {$run}.v(vrep)
     let icore = {$run}.i(vcore)
+    let itrim_22 = {$run}.i(vtrim)
+    destroy $run
+
+    * after the search both enables are low and the code holds
+    alter vref_en dc = 0
+    alter vrep_en dc = 0
+    op
+    set run = $curplot
+    setplot $keep
+    let itrim_idle = {$run}.i(vtrim)
+    let ilna_idle = {$run}.i(vm1)
+    alter vref_en dc = $&vhigh
+    alter vrep_en dc = $&vhigh
   end
   destroy $run
   let code = code + 1
@@ -150,6 +164,14 @@ echo "ilna2_c22_ua = $&i2"
 echo "icas_ua = $&i3"
 echo "vl1_c22_v = $&v1_22"
 echo "vrep_c22_v = $&vrep_22"
+
+* trim_mirror supply at code 22, during the search and after it
+let isearch = itrim_22 * 1e6
+let iidle = itrim_idle * 1e6
+let idle_shift = (ilna_idle / ilna[22] - 1) * 100
+echo "itrim_search_ua = $&isearch"
+echo "itrim_idle_ua = $&iidle"
+echo "ilna1_idle_shift_pct = $&idle_shift"
 
 * headroom at code 63, output forced to 0.65 V and 0.45 V
 alter rforce = 1m

@@ -1,0 +1,192 @@
+import sys
+import os
+
+from typeout import Sheet
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+
+# unit finger of every pbias mirror, and its cascode finger
+UNIT_W, UNIT_L = 0.15, 8
+CAS_W, CAS_L = 0.3, 0.3
+
+P = dict(
+    core_fingers=34, pair_w=40, pair_ng=8, k=8, pair_l=2, core_r_l=51, cascode_l=0.5, vc_fingers=4,
+    pdrive_ratio=20, cas_fingers=34, cas_top_fingers=30,
+    sense_fingers=24, boost_fingers=6,
+    fixed_units=46, bits=6,
+    copies=[("rep", "rep_out", 1, 0), ("lna1", "ilna1", 200, 0.5), ("lna2", "ilna2", 25, 0)],
+    dump=dict(rep=(20, 1, 4), lna1=(100, 0.35, 20), lna2=(15, 0.35, 3)),
+    icas_fingers=136, r_ref_l=114, c_filter=25,
+)
+
+
+def ports(s, entries):
+    for i, (kind, net) in enumerate(entries):
+        s.port(-400, -1000 + 40 * i, kind, net)
+        s.label(-400, -1000 + 40 * i, net)
+
+
+def mirror(s, x, y, name, drain, fingers, note=""):
+    s.mos(x, y, "pmos", name, drain, "pbias", "vdd", "vdd", UNIT_W * fingers, UNIT_L, fingers, note)
+
+
+def bias_core(p):
+    s = Sheet()
+    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("opin", "pbias"), ("opin", "pcas")])
+    unit_w = p["pair_w"] / p["pair_ng"]
+
+    # beta multiplier
+    s.text(0, -300, "beta multiplier")
+    fingers = p["core_fingers"]
+    s.mos(0, -200, "pmos", "MPM", "n1", "pcore", "vdd", "vdd", UNIT_W * fingers, UNIT_L, fingers,
+          "%d unit fingers, the same finger as every trim unit" % fingers)
+    s.mos(160, -200, "pmos", "MPD", "pcore", "pcore", "vdd", "vdd", UNIT_W * fingers, UNIT_L, fingers)
+    s.mos(320, -200, "nmos", "MND", "n1", "n1", "vss", "vss", p["pair_w"], p["pair_l"], p["pair_ng"],
+          "weak inversion, gm/Id near 28")
+    s.mos(480, -200, "nmos", "MNK", "pcore", "n1", "ns", "vss", p["k"] * p["pair_w"], p["pair_l"],
+          p["k"] * p["pair_ng"], "K = %d" % p["k"])
+    s.res(640, -200, "rppd", "Rcore", "ns", "vss", 1, p["core_r_l"],
+          "%.1f kohm sets n UT ln K / R, the knob that centres the trim" % ((260 * p["core_r_l"] + 70) / 1e3))
+
+    # pbias driver
+    s.text(0, 0, "pbias driver")
+    ratio = p["pdrive_ratio"]
+    s.mos(0, 100, "nmos", "MNP", "np", "n1", "vss", "vss", ratio * p["pair_w"], p["pair_l"],
+          ratio * p["pair_ng"], "%d x the core, so the unit gates of about 400 pF settle in a few us" % ratio)
+    s.mos(160, 100, "nmos", "MCP", "pbias", "vc", "np", "vss", ratio * p["pair_w"], p["cascode_l"],
+          ratio * p["pair_ng"], "holds the driver drain near n1, or its drain-induced barrier lowering "
+          "makes the copies follow vdd")
+    s.mos(320, 100, "pmos", "MPP", "pbias", "pbias", "vdd", "vdd", UNIT_W * ratio * fingers, UNIT_L,
+          ratio * fingers)
+
+    # driver cascode gate
+    s.text(0, 180, "driver cascode gate")
+    s.text(0, 160, "vc follows pcore so that it adds no loop of its own, which would have a second zero state")
+    s.text(0, 140, "the pair stays uncascoded: a cascode on MNK made the operating point fail to converge")
+    s.mos(0, 220, "pmos", "MPV", "vc", "pcore", "vdd", "vdd", UNIT_W * p["vc_fingers"], UNIT_L, p["vc_fingers"])
+    s.mos(160, 220, "nmos", "MNV2", "vc", "vc", "nv", "vss", 4 * unit_w, p["cascode_l"], 4,
+          "4 x the cascode finger, so the driver drains sit just under n1")
+    s.mos(320, 220, "nmos", "MNV1", "nv", "nv", "vss", "vss", unit_w, p["pair_l"], 1, "one pair finger")
+
+    # cascode bias
+    s.text(0, 300, "cascode bias")
+    s.mos(0, 400, "nmos", "MNC", "nc", "n1", "vss", "vss", p["pair_w"], p["pair_l"], p["pair_ng"])
+    s.mos(480, 400, "nmos", "MCC", "pcas", "vc", "nc", "vss", p["pair_w"], p["cascode_l"], p["pair_ng"])
+    s.mos(160, 400, "pmos", "MPC", "pcas", "pcas", "ptop", "vdd", CAS_W * p["cas_fingers"], CAS_L,
+          p["cas_fingers"], "cascode fingers")
+    s.mos(320, 400, "pmos", "MPT", "ptop", "pcas", "vdd", "vdd", UNIT_W * p["cas_top_fingers"], UNIT_L,
+          p["cas_top_fingers"], "its triode drop sets the drain margin of the units")
+
+    # start-up
+    s.text(0, 600, "start-up")
+    s.mos(0, 700, "pmos", "MPS", "sense", "pcore", "vdd", "vdd", UNIT_W * p["sense_fingers"], UNIT_L,
+          p["sense_fingers"], "about 3.5 uA once running")
+    s.mos(160, 700, "nmos", "MNL1", "sense", "vdd", "leak", "vss", 0.15, 20, 1,
+          "leaker, under 0.3 uA at every corner")
+    s.mos(320, 700, "nmos", "MNL2", "leak", "vdd", "vss", "vss", 0.15, 20, 1)
+    s.mos(480, 700, "pmos", "MPI", "start", "sense", "vdd", "vdd", 0.5, 0.13, 1)
+    s.mos(640, 700, "nmos", "MNI", "start", "sense", "vss", "vss", 0.3, 0.13, 1)
+    s.mos(800, 700, "nmos", "MNS", "pcore", "start", "n1", "vss", 1, 0.13, 1, "kicks the core out of zero")
+    s.mos(960, 700, "nmos", "MNSP", "pbias", "start", "vss", "vss", 4, 0.13, 2,
+          "holds pbias and pcas low until the core runs")
+    s.mos(1120, 700, "nmos", "MNSC", "pcas", "start", "vss", "vss", 1, 0.13, 1)
+
+    # pbias boost
+    s.text(0, 900, "pbias boost")
+    s.text(0, 860, "one pair finger trips at 67 to 87 % of the copy, so the boost is off in operation")
+    s.mos(0, 1000, "pmos", "MPBS", "boost_sense", "pbias", "vdd", "vdd", UNIT_W * p["boost_fingers"], UNIT_L,
+          p["boost_fingers"])
+    s.mos(160, 1000, "nmos", "MNBS", "nb", "n1", "vss", "vss", unit_w, p["pair_l"], 1)
+    s.mos(960, 1000, "nmos", "MCB", "boost_sense", "vc", "nb", "vss", unit_w, p["cascode_l"], 1)
+    s.mos(320, 1000, "pmos", "MPBI", "boost", "boost_sense", "vdd", "vdd", 0.5, 0.13, 1)
+    s.mos(480, 1000, "nmos", "MNBI", "boost", "boost_sense", "vss", "vss", 0.3, 0.13, 1)
+    s.mos(640, 1000, "nmos", "MNBP", "pbias", "boost", "vss", "vss", 2, 0.13, 1,
+          "pulls the unit gates down while the copy is short")
+    s.mos(800, 1000, "nmos", "MNBC", "pcas", "boost", "vss", "vss", 0.5, 0.13, 1)
+    return s
+
+
+def trim_mirror(p):
+    s = Sheet()
+    trims = ["trim%d" % k for k in range(p["bits"] - 1, -1, -1)]
+    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pbias"), ("ipin", "pcas")]
+          + [("ipin", t) for t in trims]
+          + [("ipin", "ref_en"), ("ipin", "rep_en"), ("iopin", "iref"), ("opin", "vref"), ("opin", "vrep"),
+             ("opin", "ilna1"), ("opin", "ilna2"), ("opin", "icas")])
+
+    # steered copies
+    y = -300
+    for copy, out, per_unit, extra in p["copies"]:
+        s.text(0, y - 100, "%s copy, %d unit fingers per unit" % (copy, per_unit))
+        name = copy.upper()
+        fingers = round((p["fixed_units"] + extra) * per_unit)
+        mirror(s, 0, y, "M%sF" % name, copy + "_u", fingers,
+               "%d fixed units%s" % (p["fixed_units"], " and the half unit" if extra else ""))
+        s.mos(160, y, "pmos", "M%sFC" % name, out, "pcas", copy + "_u", "vdd", CAS_W * fingers, CAS_L, fingers)
+        for k in range(p["bits"]):
+            x = 400 + 480 * k
+            fingers = per_unit << k
+            node = "%s_u%d" % (copy, k)
+            mirror(s, x, y, "M%s%d" % (name, k), node, fingers, "bit %d" % k)
+            s.mos(x + 160, y, "pmos", "MS%s%d" % (name, k), out, "on%d" % k, node, "vdd",
+                  CAS_W * fingers, CAS_L, fingers)
+            s.mos(x + 320, y, "pmos", "MD%s%d" % (name, k), copy + "_dump", "off%d" % k, node, "vdd",
+                  CAS_W * fingers, CAS_L, fingers)
+        y += 300
+
+    # dump loads
+    s.text(0, y - 100, "dump loads near the output voltages")
+    for i, (copy, _, _, _) in enumerate(p["copies"]):
+        w, l, ng = p["dump"][copy]
+        node = copy + "_dump"
+        s.mos(160 * i, y, "nmos", "MN%sDUMP" % copy.upper(), node, node, "vss", "vss", w, l, ng)
+    y += 300
+
+    # cascode copy
+    s.text(0, y - 100, "cascode copy for the lna cascode bias")
+    mirror(s, 0, y, "MICAS", "icas", p["icas_fingers"], "no cascode, to leave icas the most compliance")
+    y += 300
+
+    # cascode gate steering
+    s.text(0, y - 100, "cascode gate steering")
+    s.text(0, y - 140, "the switches are the cascodes of their units, so their low level is pcas")
+    s.text(0, y - 180, "dump switches conduct only while rep_en is high, so an unselected unit is cut after the search")
+    for k in range(p["bits"]):
+        x = 1280 * k
+        t, tb, off = "trim%d" % k, "trim%d_b" % k, "off%d" % k
+        s.mos(x, y, "pmos", "MPTI%d" % k, tb, t, "vdd", "vdd", 0.6, 0.13, 1)
+        s.mos(x + 160, y, "nmos", "MNTI%d" % k, tb, t, "vss", "vss", 0.3, 0.13, 1)
+        s.mos(x + 320, y, "pmos", "MPON%d" % k, "on%d" % k, t, "vdd", "vdd", 1, 0.13, 1)
+        s.mos(x + 480, y, "nmos", "MNON%d" % k, "on%d" % k, t, "pcas", "vss", 1, 0.13, 1)
+        s.mos(x + 640, y, "pmos", "MPOFF%d" % k, off, tb, "vdd", "vdd", 1, 0.13, 1)
+        s.mos(x + 800, y, "pmos", "MPOFFE%d" % k, off, "rep_en", "vdd", "vdd", 1, 0.13, 1)
+        s.mos(x + 960, y, "nmos", "MNOFF%d" % k, off, tb, "offs%d" % k, "vss", 2, 0.13, 1,
+              "stacked pair twice as wide, so off falls as fast as on rises" if k == 0 else "")
+        s.mos(x + 1120, y, "nmos", "MNOFFE%d" % k, "offs%d" % k, "rep_en", "pcas", "vss", 2, 0.13, 1)
+    y += 300
+
+    # replica and reference switches
+    s.text(0, y - 100, "replica and reference switches")
+    s.mos(0, y, "pmos", "MPREN", "rep_en_b", "rep_en", "vdd", "vdd", 0.6, 0.13, 1)
+    s.mos(160, y, "nmos", "MNREN", "rep_en_b", "rep_en", "vss", "vss", 0.3, 0.13, 1)
+    s.mos(320, y, "nmos", "MNREP", "rep_out", "rep_en", "vrep", "vss", 10, 0.13, 2,
+          "wide, because vrep reaches 0.45 V at 1.08 V and hot")
+    s.mos(480, y, "nmos", "MNREPOFF", "rep_out", "rep_en_b", "vss", "vss", 1, 0.13, 1)
+    s.mos(640, y, "nmos", "MNREF", "iref", "ref_en", "vref", "vss", 10, 0.13, 2)
+    y += 300
+
+    # comparator inputs
+    s.text(0, y - 100, "comparator inputs")
+    ohms = 260 * p["r_ref_l"] + 70
+    s.res(0, y, "rppd", "Rref", "vref", "vss", 1, p["r_ref_l"],
+          "R_ref %.1f kohm, interdigitated with R_rep" % (ohms / 1e3))
+    s.res(160, y, "rppd", "Rrep", "vrep", "vss", 1, p["r_ref_l"])
+    c = p["c_filter"]
+    s.cmim(320, y, "Cref", "vref", "vss", c, c, "tau near 30 ns, 0.1 % in about 200 ns")
+    s.cmim(480, y, "Crep", "vrep", "vss", c, c)
+    return s
+
+
+if __name__ == "__main__":
+    bias_core(P).write(OUT + "/bias_core.sch", "xschem/bias_cells.py")
+    trim_mirror(P).write(OUT + "/trim_mirror.sch", "xschem/bias_cells.py")
