@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias_core trim_mirror comparator lna_core gain_device gain_ladder
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit clean
+.PHONY: all netlists test unit clean crossings
 
 all: netlists cosim
 
@@ -31,3 +31,9 @@ unit:
 
 test: all rtl-check unit
 	signoff run signoff/coulna.toml
+
+# each analog block's shortest bench at corners between the specification's, outside CI
+CROSSINGS := ff_hot_low,ss_bcs_hot,ff_wcs_cold
+crossings: all
+	signoff sim benches/crossings.toml start --corner $(CROSSINGS) --at ramp_us=1 --out build/crossings/start
+	signoff sim benches/crossings.toml trim cmp rf stab --corner $(CROSSINGS) --out build/crossings/blocks

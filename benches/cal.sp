@@ -97,6 +97,13 @@ while $bit ge 1
   let next_bit = floor($bit / 2)
   set bit = "$&next_bit"
 end
+* the logic's fallback for a search that ends at either end of the range
+if $code = 0
+  set code = 22
+end
+if $code = 63
+  set code = 22
+end
 echo "search_code = $code"
 let code_diff = $transient_code - $code
 echo "code_diff = $&code_diff"

@@ -17,7 +17,7 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
+def read_record(path, names=("v(out)", "v(src)")):
     if not os.path.isfile(path):
         raise RecordError(f"no record at {path}")
     with open(path) as handle:
@@ -26,15 +26,15 @@ def read_record(path):
         raise RecordError(f"{path} holds no samples")
     header = lines[0]
     try:
-        columns = {name: header.index(name) for name in ("time", "v(out)", "v(src)")}
+        columns = {name: header.index(name) for name in ("time",) + tuple(names)}
     except ValueError:
-        raise RecordError(f"{path} lacks a header with time, v(out) and v(src): {header}")
+        raise RecordError(f"{path} lacks a header with time, {' and '.join(names)}: {header}")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(header):
             raise RecordError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
         try:
-            rows.append([float(fields[columns[name]]) for name in ("time", "v(out)", "v(src)")])
+            rows.append([float(fields[columns[name]]) for name in ("time",) + tuple(names)])
         except ValueError:
             raise RecordError(f"{path} line {number} is not numeric: {' '.join(fields)}")
     data = np.array(rows)

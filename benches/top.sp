@@ -28,29 +28,18 @@ set num_threads=1
 let vd_vector = @vlevel[dc]
 set vd = "$&vd_vector"
 save v(rf_out) v(rf_src) v(done)
-tran 2n 13.03u
 
-* tone amplitudes over the last 40 cycles by one-bin transforms
-let frequency = 2.44e9
-let stop = 13.03u
-let start = stop - 40 / frequency
-let out_cos = v(rf_out) * cos(2 * pi * frequency * time)
-let out_sin = v(rf_out) * sin(2 * pi * frequency * time)
-let src_cos = v(rf_src) * cos(2 * pi * frequency * time)
-let src_sin = v(rf_src) * sin(2 * pi * frequency * time)
-meas tran out_c integ out_cos from=$&start to=$&stop
-meas tran out_s integ out_sin from=$&start to=$&stop
-meas tran src_c integ src_cos from=$&start to=$&stop
-meas tran src_s integ src_sin from=$&start to=$&stop
-let out_amplitude = sqrt(out_c^2 + out_s^2)
-let incident_amplitude = sqrt(src_c^2 + src_s^2) / 2
-let gain_db = db(out_amplitude / incident_amplitude)
-echo "gain_db = $&gain_db"
-
-* done must have risen before the tone
-let half = $vd / 2
-meas tran t_done when v(done)=half rise=1
-let done_us = t_done * 1e6
-echo "top_done_us = $&done_us"
+* keep 40 whole carrier cycles before the end, on a grid of 4000 points
+let window = 40 / 2.44e9
+let grid = window / 4000
+let keep_from = 13.03e-6 - window + grid
+tran $&grid 13.03u $&keep_from 2n
+let done_level = v(done)[length(v(done)) - 1]
+let top_done = done_level gt $vd / 2
+echo "top_done = $&top_done"
+linearize v(rf_out) v(rf_src)
+set wr_singlescale
+set wr_vecnames
+wrdata top.data v(rf_out) v(rf_src)
 .endc
 .end

@@ -98,9 +98,10 @@ while code < 64
 end
 
 * replica current and copy ratio at three codes
-let ratio0 = ilna[0] / irep[0] / (200 * 46.5 / 46) - 1
-let ratio22 = ilna[22] / irep[22] / (200 * 68.5 / 68) - 1
-let ratio63 = ilna[63] / irep[63] / (200 * 109.5 / 109) - 1
+let base = 40
+let ratio0 = ilna[0] / irep[0] / (200 * (base + 0.5) / base) - 1
+let ratio22 = ilna[22] / irep[22] / (200 * (base + 22.5) / (base + 22)) - 1
+let ratio63 = ilna[63] / irep[63] / (200 * (base + 63.5) / (base + 63)) - 1
 let irep0 = irep[0] * 1e6
 let irep22 = irep[22] * 1e6
 let irep63 = irep[63] * 1e6

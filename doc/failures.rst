@@ -70,4 +70,28 @@ One run folder for two corners
    Two signoff sim runs of one bench at two corners at once overwrite one run folder. Each bench is run at one corner at a time, or with its own output folder.
 
 Power after calibration
-   The rf and cal benches at tt gave 8.47 mA, 10.16 mW against the specification's 10 mW. Every unselected trim unit still poured its current into its dump node after done, about 2 mA in the two LNA copies.
+   The rf and cal benches at tt gave 8.47 mA, 10.16 mW against the specification's 10 mW. Every unselected trim unit still poured its current into its dump node after done, about 2 mA in the two LNA copies. Each dump switch's gate driver is now a NAND of the inverted trim bit and rep_en, so the dumps conduct only during the search and an unselected unit is cut afterwards. The trim bench gives 3.64 mA for trim_mirror during the search and 2.28 mA after it at tt.
+
+Bias
+----
+
+Trim range short at ss_cold
+   With the typical code moved to 22, the search at ss_cold ran past code 63 and fell back to code 22, leaving the first stage at 1.17 mA (rf and cal at ss_cold). The weak-inversion pbias driver had its drain on pbias, so its drain-induced barrier lowering made every copy follow vdd, and irep rose 27 % from 1.08 to 1.32 V at ss_cold. The spread over corners was 0.59 to 1.51 of typical against the 0.66 to 1.41 that the trim range covers. The pbias and pcas drivers and the boost sense are now cascoded from a bias taken off pcore, the supply effect is about 5 %, and the resistor is 51 um (13.3 kohm). The trim bench trips at codes 22.3 (tt), 24.7 (ss_hot), 58.5 (ss_cold) and 26.5 (ff_cold).
+
+Cascode on the beta multiplier pair
+   A cascode on the K device stopped the operating point from converging. ngspice fell back to a transient operating point and one trim run at ss_cold took more than 15 minutes. Feeding the cascode bias from pbias converged but made a second near-zero state that the operating point found at hot corners. The pair is left without a cascode and the drivers' cascode bias is fed from pcore.
+
+Start-up device only needed cold
+   With the start-up injector removed from a copy of bias_core, the core still started during the ramp at tt, and only ss_cold showed the fault (settle_us 9.0 us for the 1 us ramp, final value 99.9 % low). The start bench runs at every corner, so the cold run is the one that guards the start-up circuit.
+
+Model
+-----
+
+Empty netlist for the model bench
+   A command bench without a ``cell`` key is given an empty ``$SIGNOFF_NETLIST``, so the fit found no bias_core resistor. The model bench lists the six cells and the two kit buffers that coulna_analog uses.
+
+Model gain at a low stage current
+   At ss_cold, with the search at its fallback code and the first stage at 1.17 mA, the model read 4.5 dB high. It scaled each stage's gm linearly from one fit at 2 mA, while the transistors follow roughly the square root of the current. The block runs now measure each stage's transfer at 0.5, 1 and 1.5 times the design bias, and the model interpolates between them on a log-log scale (error +0.10 dB in the model bench at ss_cold).
+
+Model bench read done one edge late
+   The model's bench sampled done before the edge's update, and it used 10 µA silently when no reference current was given. It now samples 1 ns after each edge and stops with an error when the reference current or the parameter file is missing.

@@ -10,10 +10,10 @@ UNIT_W, UNIT_L = 0.15, 8
 CAS_W, CAS_L = 0.3, 0.3
 
 P = dict(
-    core_fingers=34, pair_w=40, pair_ng=8, k=8, pair_l=2, core_r_l=51, cascode_l=0.5, vc_fingers=4,
+    core_fingers=34, pair_w=40, pair_ng=8, k=8, pair_l=2, core_r_l=45.6, cascode_l=0.5, vc_fingers=4,
     pdrive_ratio=20, cas_fingers=34, cas_top_fingers=30,
     sense_fingers=24, boost_fingers=6,
-    fixed_units=46, bits=6,
+    fixed_units=40, bits=6,
     copies=[("rep", "rep_out", 1, 0), ("lna1", "ilna1", 200, 0.5), ("lna2", "ilna2", 25, 0)],
     dump=dict(rep=(20, 1, 4), lna1=(100, 0.35, 20), lna2=(15, 0.35, 3)),
     icas_fingers=136, r_ref_l=114, c_filter=25,

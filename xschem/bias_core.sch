@@ -44,10 +44,10 @@ C {lab_pin.sym} 460 -200 0 0 {name=l18 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 500 -170 0 0 {name=l19 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 500 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {K = 8} 520 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 -200 0 0 {name=Rcore w=1e-6 l=51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 -200 0 0 {name=Rcore w=1e-6 l=45.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -230 0 0 {name=l21 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 640 -170 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {13.3 kohm sets n UT ln K / R, the knob that centres the trim} 660 -160 0 0 0.2 0.2 {}
+T {11.9 kohm sets n UT ln K / R, the knob that centres the trim} 660 -160 0 0 0.2 0.2 {}
 T {pbias driver} 0 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNP l=2u w=800u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X
 as=153.5p ad=152p ps=871.4u pd=860.8u
