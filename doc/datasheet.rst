@@ -57,9 +57,132 @@ The gain step drives one of eight taps of the gain ladder onto the gate of the g
 Performance
 -----------
 
-PERFORMANCE
+The figures are from the sign-off run ``signoff run signoff/coulna.toml`` of commit dda78f5, on the schematic. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain at 2.44 GHz, step 0 (dB)
+     - at least 18
+     - 29.95
+     - 28.61
+     - 31.59
+     - 29.59
+   * - NF at step 0 (dB)
+     - at most 4.5 (3.5 at tt, stretch)
+     - 2.83
+     - 3.57
+     - 2.17
+     - 2.18
+   * - S11, 2.40 to 2.48 GHz, worst of steps 0 and 7 (dB)
+     - at most -8
+     - -22.59
+     - -17.08
+     - -22.97
+     - -22.35
+   * - Gain range, step 0 less step 7 (dB)
+     - at least 10
+     - 17.94
+     - 18.60
+     - 18.86
+     - 16.00
+   * - First-stage current against 200 x iref, 10 mismatch samples (%)
+     - within 5
+     - -1.01 to 1.34
+     - -1.93 to 1.36
+     - -2.37 to -0.35
+     - -3.94 to -0.26
+   * - Calibration, rising clock edges to done
+     - at most 12
+     - 10
+     - 10
+     - 10
+     - 10
+   * - Gain in one transient after calibration (dB)
+     - at least 18
+     - 29.76
+     - 28.39
+     - 31.47
+     - 29.32
+   * - Least mu, 0.1 to 20 GHz
+     - at least 1
+     - 1.0208
+     - 1.0157
+     - 1.0154
+     - 1.0269
+   * - Bias start-up, 1 us supply ramp (us)
+     - at most 2
+     - 0.35
+     - 0.72
+     - 0.56
+     - 0
+   * - Model gain less transistor gain, step 0 (dB)
+     - within 1
+     - -0.03
+     - -0.09
+     - 0.05
+     - 0.01
+
+At tt the supply power after calibration is 7.84 mW against 10 mW, and IIP3 at step 7 is +1.49 dBm against a stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 5 to 8 us after done, against the reference current measured while it was lent.
+
+Gain steps 1 to 6 are not yet characterised. The gain figures at steps 0 and 7 are from AC analysis, and the model bench fits the shunt of the gain device at every step.
+
+Calibration temperature
+-----------------------
+
+The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrated at
+     - Used at
+     - Stage-1 current (mA)
+     - Change
+     - Gain, step 0 (dB)
+     - NF (dB)
+   * - tt, -40 C
+     - tt, 27 C
+     - 2.53
+     - +26 %
+     - 31.83
+     - 2.64
+   * - ss, 1.08 V, -40 C
+     - ss_hot, 85 C
+     - 2.95
+     - +47 %
+     - 31.00
+     - 3.32
+   * - ss, 1.08 V, 85 C
+     - ss_cold, -40 C
+     - 1.35
+     - -32 %
+     - 28.25
+     - 2.51
+   * - ff, 1.32 V, 85 C
+     - ff_cold, -40 C
+     - 1.38
+     - -30 %
+     - 26.22
+     - 2.54
+
+The least mu over the same cases is 1.0152 (ss_cold).
 
 Known residuals
 ---------------
 
-RESIDUALS
+The trim spans 40 to 103 units of the bias_core current, and the search trips at code 21 at tt, 23 at ss_hot, 53 at ss_cold and 24 at ff_cold. Among the corners run outside CI, ff at 85 C and 1.32 V with fast passives trips at code 3.9 (trim bench). Mismatch moves the trip code by sigma 2.1 codes at ss_cold (codes 50 to 58 over 10 samples), so a part beyond both ends of the corners by more than about four sigma would reach code 0 or 63 and run at the typical code with cal_ok low.
+
+The first-stage current has a systematic part of up to about -1 % at the cold corners, because the rsil ballast under the M1 diode does not follow the temperature of the coil resistance that it copies.
+
+The least mu lies at the top of the analysis range, near 20 GHz, where both ports are nearly lossless reactances. Its margin is 1.5 % at the slow corners.
+
+After an MSB step, pbias takes longer than one clock period to settle. A transient of the trim alone at tt, with 1 ns code edges and outside the sign-off benches, read vrep about 5 % high at the MSB decision. From that, a part whose true code lies between 32 and about 35 would drop its MSB and end up to a few LSB low. No corner of the specification has its code in that range; tt calibrated at -40 C comes nearest, at code 37.
+
+The noise figure is from .noise with the coils' loss noise, and ngspice's devices are silent in transient, so the whole-circuit transient says nothing about noise.

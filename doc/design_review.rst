@@ -90,3 +90,28 @@ Three more cases were found by reading the plan and the specification, after the
      - blocks gain_max once cells are drawn
      - The rf and stab benches are to run with lna_core, trim_mirror and gain_device extracted together, and the extracted rows are to be judged on that run alone.
      - Not built yet: no cell is drawn. It stands in signoff/pending.
+
+Changes after the review
+------------------------
+
+The first cut on transistors showed one more case that changed the plan. It was checked against the same questions as the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 13
+     - The weak-inversion pbias driver had its drain on pbias, so every copy followed the supply (irep rose 27 % from 1.08 to 1.32 V at ss_cold). The bias_core spread over corners was 0.59 to 1.51 of typical against the 2.37 to 1 of the trim, and ss_cold ran past code 63 to the fallback code, with stage 1 at 1.17 mA. With cascoded drivers the spread is 0.654 to 1.391, which still left ss_cold 1.7 sigma of mismatch from code 63.
+     - blocks first_stage_current
+     - The pbias and pcas drivers are cascoded from a bias taken off pcore. The trim base is 40 units instead of 46, so the trim spans 40 to 103 units (2.58 to 1), and the resistor is set so that tt trips near code 21. Rounding now costs up to 1.25 % instead of 1.1 %.
+     - Row first_stage_current at ss_cold with 10 samples, and the trim bench's trip_code at every corner and at ff, 85 C and 1.32 V.
+   * - 14
+     - Every steering switch that turns on dumps its gate charge into pcas, whose generator ran at the core current, and the drivers opened the old path before the new one closed. After the MSB step vrep read 2.6 % high half a period after the next trial at ff_cold, more than one LSB, and the transient's code ended one or two LSB low.
+     - risks first_stage_current
+     - The pcas generator runs at 12 times the core current (about 60 uA more at tt), and the switch drivers pull up weakly and down strongly, so each step makes the new path before it breaks the old one.
+     - The project's row cal_code_agreement, now at every corner with 10 samples, and row first_stage_current.

@@ -78,6 +78,9 @@ Bias
 Trim range short at ss_cold
    With the typical code moved to 22, the search at ss_cold ran past code 63 and fell back to code 22, leaving the first stage at 1.17 mA (rf and cal at ss_cold). The weak-inversion pbias driver had its drain on pbias, so its drain-induced barrier lowering made every copy follow vdd, and irep rose 27 % from 1.08 to 1.32 V at ss_cold. The spread over corners was 0.59 to 1.51 of typical against the 0.66 to 1.41 that the trim range covers. The pbias and pcas drivers and the boost sense are now cascoded from a bias taken off pcore, the supply effect is about 5 %, and the resistor is 51 um (13.3 kohm). The trim bench trips at codes 22.3 (tt), 24.7 (ss_hot), 58.5 (ss_cold) and 26.5 (ff_cold).
 
+Code steps that settle too slowly
+   At ff_cold the transient's code was one or two LSB below the operating-point search of the same instance in 6 of 11 runs, and the first-stage current reached -3.9 % (cal at ff_cold with 10 samples). Each steering switch that turns on dumps its gate charge, about 2 pC for bit 5, through its driver into pcas, which a 5 uA diode stack held, so pcas jumped 140 mV on the MSB step. The drivers also pulled up fast and down slowly, so the old path opened before the new one closed and the unit's drain flew toward vdd. Together they left vrep 2.6 % high half a period after the bit 3 trial. The pcas generator now runs at 12 times the core current, and the drivers have weak pull-ups and strong pull-downs. In a transient of bias_core and trim_mirror alone at ff_cold, the error half a period after the same step fell to 0.14 %.
+
 Cascode on the beta multiplier pair
    A cascode on the K device stopped the operating point from converging. ngspice fell back to a transient operating point and one trim run at ss_cold took more than 15 minutes. Feeding the cascode bias from pbias converged but made a second near-zero state that the operating point found at hot corners. The pair is left without a cascode and the drivers' cascode bias is fed from pcore.
 

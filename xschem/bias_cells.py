@@ -11,7 +11,7 @@ CAS_W, CAS_L = 0.3, 0.3
 
 P = dict(
     core_fingers=34, pair_w=40, pair_ng=8, k=8, pair_l=2, core_r_l=45.6, cascode_l=0.5, vc_fingers=4,
-    pdrive_ratio=20, cas_fingers=34, cas_top_fingers=30,
+    pdrive_ratio=20, pcas_ratio=12, cas_fingers=34, cas_top_fingers=30,
     sense_fingers=24, boost_fingers=6,
     fixed_units=40, bits=6,
     copies=[("rep", "rep_out", 1, 0), ("lna1", "ilna1", 200, 0.5), ("lna2", "ilna2", 25, 0)],
@@ -70,12 +70,16 @@ def bias_core(p):
 
     # cascode bias
     s.text(0, 300, "cascode bias")
-    s.mos(0, 400, "nmos", "MNC", "nc", "n1", "vss", "vss", p["pair_w"], p["pair_l"], p["pair_ng"])
-    s.mos(480, 400, "nmos", "MCC", "pcas", "vc", "nc", "vss", p["pair_w"], p["cascode_l"], p["pair_ng"])
-    s.mos(160, 400, "pmos", "MPC", "pcas", "pcas", "ptop", "vdd", CAS_W * p["cas_fingers"], CAS_L,
-          p["cas_fingers"], "cascode fingers")
-    s.mos(320, 400, "pmos", "MPT", "ptop", "pcas", "vdd", "vdd", UNIT_W * p["cas_top_fingers"], UNIT_L,
-          p["cas_top_fingers"], "its triode drop sets the drain margin of the units")
+    cas = p["pcas_ratio"]
+    s.mos(0, 400, "nmos", "MNC", "nc", "n1", "vss", "vss", cas * p["pair_w"], p["pair_l"], cas * p["pair_ng"],
+          "%d x the core: every steering switch that turns on dumps its gate charge into pcas, "
+          "which must settle in about 100 ns" % cas)
+    s.mos(480, 400, "nmos", "MCC", "pcas", "vc", "nc", "vss", cas * p["pair_w"], p["cascode_l"],
+          cas * p["pair_ng"])
+    s.mos(160, 400, "pmos", "MPC", "pcas", "pcas", "ptop", "vdd", CAS_W * cas * p["cas_fingers"], CAS_L,
+          cas * p["cas_fingers"], "cascode fingers")
+    s.mos(320, 400, "pmos", "MPT", "ptop", "pcas", "vdd", "vdd", UNIT_W * cas * p["cas_top_fingers"], UNIT_L,
+          cas * p["cas_top_fingers"], "its triode drop sets the drain margin of the units")
 
     # start-up
     s.text(0, 600, "start-up")
@@ -156,13 +160,15 @@ def trim_mirror(p):
         t, tb, off = "trim%d" % k, "trim%d_b" % k, "off%d" % k
         s.mos(x, y, "pmos", "MPTI%d" % k, tb, t, "vdd", "vdd", 0.6, 0.13, 1)
         s.mos(x + 160, y, "nmos", "MNTI%d" % k, tb, t, "vss", "vss", 0.3, 0.13, 1)
-        s.mos(x + 320, y, "pmos", "MPON%d" % k, "on%d" % k, t, "vdd", "vdd", 1, 0.13, 1)
-        s.mos(x + 480, y, "nmos", "MNON%d" % k, "on%d" % k, t, "pcas", "vss", 1, 0.13, 1)
-        s.mos(x + 640, y, "pmos", "MPOFF%d" % k, off, tb, "vdd", "vdd", 1, 0.13, 1)
-        s.mos(x + 800, y, "pmos", "MPOFFE%d" % k, off, "rep_en", "vdd", "vdd", 1, 0.13, 1)
-        s.mos(x + 960, y, "nmos", "MNOFF%d" % k, off, tb, "offs%d" % k, "vss", 2, 0.13, 1,
-              "stacked pair twice as wide, so off falls as fast as on rises" if k == 0 else "")
-        s.mos(x + 1120, y, "nmos", "MNOFFE%d" % k, "offs%d" % k, "rep_en", "pcas", "vss", 2, 0.13, 1)
+        s.mos(x + 320, y, "pmos", "MPON%d" % k, "on%d" % k, t, "vdd", "vdd", 0.3, 0.5, 1,
+              "weak pull-ups and strong pull-downs: the new path turns on before the old one turns off, "
+              "or the unit's drain flies to vdd and kicks pbias" if k == 0 else "")
+        s.mos(x + 480, y, "nmos", "MNON%d" % k, "on%d" % k, t, "pcas", "vss", 8, 0.13, 2)
+        s.mos(x + 640, y, "pmos", "MPOFF%d" % k, off, tb, "vdd", "vdd", 0.3, 0.5, 1)
+        s.mos(x + 800, y, "pmos", "MPOFFE%d" % k, off, "rep_en", "vdd", "vdd", 0.3, 0.5, 1)
+        s.mos(x + 960, y, "nmos", "MNOFF%d" % k, off, tb, "offs%d" % k, "vss", 16, 0.13, 4,
+              "stacked pair twice as wide as the on pull-down" if k == 0 else "")
+        s.mos(x + 1120, y, "nmos", "MNOFFE%d" % k, "offs%d" % k, "rep_en", "pcas", "vss", 16, 0.13, 4)
     y += 300
 
     # replica and reference switches

@@ -99,30 +99,31 @@ C {lab_pin.sym} 340 250 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 220 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {one pair finger} 360 260 0 0 0.2 0.2 {}
 T {cascode bias} 0 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNC l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-as=9.1p ad=7.6p ps=53.64u pd=43.04u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNC l=2u w=480u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X
+as=92.7p ad=91.2p ps=527.08u pd=516.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 370 0 0 {name=l47 sig_type=std_logic lab=nc}
 C {lab_pin.sym} -20 400 0 0 {name=l48 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 430 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=MCC l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-as=9.1p ad=7.6p ps=53.64u pd=43.04u
+T {12 x the core: every steering switch that turns on dumps its gate charge into pcas, which must settle in about 100 ns} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=MCC l=0.5u w=480u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X
+as=92.7p ad=91.2p ps=527.08u pd=516.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 370 0 0 {name=l51 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 460 400 0 0 {name=l52 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 500 430 0 0 {name=l53 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 500 400 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=MPC l=0.3u w=10.2u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.028p ad=1.938p ps=24.32u pd=23.12u
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=MPC l=0.3u w=122.4u ng=408 m=1 model=sg13_lv_pmos spiceprefix=X
+as=23.346p ad=23.256p ps=278.64u pd=277.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 430 0 0 {name=l55 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 140 400 0 0 {name=l56 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 180 370 0 0 {name=l57 sig_type=std_logic lab=ptop}
 C {lab_pin.sym} 180 400 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {cascode fingers} 200 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MPT l=8u w=4.5u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.9p ad=0.855p ps=16.8u pd=15.9u
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MPT l=8u w=54u ng=360 m=1 model=sg13_lv_pmos spiceprefix=X
+as=10.305p ad=10.26p ps=191.7u pd=190.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 430 0 0 {name=l59 sig_type=std_logic lab=ptop}
 C {lab_pin.sym} 300 400 0 0 {name=l60 sig_type=std_logic lab=pcas}
