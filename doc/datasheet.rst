@@ -57,7 +57,7 @@ The gain step drives one of eight taps of the gain ladder onto the gate of the g
 Performance
 -----------
 
-The figures are from the sign-off run ``signoff run signoff/coulna.toml`` of commit dda78f5, on the schematic. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient.
+The figures are from the sign-off run ``signoff run signoff/coulna.toml`` of commit 34761f2, on the schematic. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` of com
      - ff_cold
    * - Gain at 2.44 GHz, step 0 (dB)
      - at least 18
-     - 29.95
+     - 29.94
      - 28.61
      - 31.59
      - 29.59
@@ -94,22 +94,28 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` of com
      - 16.00
    * - First-stage current against 200 x iref, 10 mismatch samples (%)
      - within 5
-     - -1.01 to 1.34
-     - -1.93 to 1.36
-     - -2.37 to -0.35
-     - -3.94 to -0.26
+     - -0.50 to 1.23
+     - 0.18 to 1.48
+     - -2.45 to 0.06
+     - -1.85 to 0.01
    * - Calibration, rising clock edges to done
      - at most 12
      - 10
      - 10
      - 10
      - 10
+   * - Transient code less operating-point code, 10 samples (LSB)
+     - within 1 (project's own)
+     - -1 to 1
+     - -1 to 0
+     - -1 to 1
+     - 0 to 1
    * - Gain in one transient after calibration (dB)
      - at least 18
-     - 29.76
-     - 28.39
+     - 29.74
+     - 28.37
      - 31.47
-     - 29.32
+     - 29.45
    * - Least mu, 0.1 to 20 GHz
      - at least 1
      - 1.0208
@@ -118,18 +124,18 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` of com
      - 1.0269
    * - Bias start-up, 1 us supply ramp (us)
      - at most 2
-     - 0.35
-     - 0.72
-     - 0.56
-     - 0
+     - 0.64
+     - 1.10
+     - 1.09
+     - 0.05
    * - Model gain less transistor gain, step 0 (dB)
      - within 1
-     - -0.03
+     - -0.02
      - -0.09
-     - 0.05
+     - 0.06
      - 0.01
 
-At tt the supply power after calibration is 7.84 mW against 10 mW, and IIP3 at step 7 is +1.49 dBm against a stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 5 to 8 us after done, against the reference current measured while it was lent.
+At tt the supply power after calibration is 7.92 mW against 10 mW, and IIP3 at step 7 is +1.49 dBm against a stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 5 to 8 us after done, against the reference current measured while it was lent.
 
 Gain steps 1 to 6 are not yet characterised. The gain figures at steps 0 and 7 are from AC analysis, and the model bench fits the shunt of the gain device at every step.
 
@@ -174,15 +180,60 @@ The code is found once, at power-up, and the bias then follows the temperature o
 
 The least mu over the same cases is 1.0152 (ss_cold).
 
+Corners between the specification's
+-----------------------------------
+
+``make crossings`` runs the shortest bench of each analog block (start, trim, cmp, rf and stab) at three corners that lie between the specification's: ff_hot_low (fast transistors and passives, 1.08 V, 85 C), ss_bcs_hot (slow transistors with fast passives, 1.08 V, 85 C) and ff_wcs_cold (fast transistors with slow passives, 1.32 V, -40 C). The slow and cold crossing is the specification's own ss_cold corner. The figures below are from that run on commit 34761f2, outside CI, and meet the specification's limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_bcs_hot
+     - ff_wcs_cold
+   * - Gain at step 0 (dB)
+     - 26.43
+     - 26.47
+     - 31.31
+   * - NF at step 0 (dB)
+     - 3.64
+     - 3.60
+     - 2.18
+   * - S11, worst of steps 0 and 7 (dB)
+     - -18.15
+     - -16.68
+     - -20.30
+   * - Gain range (dB)
+     - 15.75
+     - 15.67
+     - 18.96
+   * - Least mu
+     - 1.0251
+     - 1.0234
+     - 1.0184
+   * - Start-up, 1 us ramp (us)
+     - 0.16
+     - 1.02
+     - 0
+   * - Trip code (trim bench)
+     - 8.4
+     - 13.0
+     - 39.5
+   * - Comparator errors, decisions and reset half-period
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
 Known residuals
 ---------------
 
-The trim spans 40 to 103 units of the bias_core current, and the search trips at code 21 at tt, 23 at ss_hot, 53 at ss_cold and 24 at ff_cold. Among the corners run outside CI, ff at 85 C and 1.32 V with fast passives trips at code 3.9 (trim bench). Mismatch moves the trip code by sigma 2.1 codes at ss_cold (codes 50 to 58 over 10 samples), so a part beyond both ends of the corners by more than about four sigma would reach code 0 or 63 and run at the typical code with cal_ok low.
+The trim spans 40 to 103 units of the bias_core current, and the search trips at code 21 at tt, 23 at ss_hot, 53 at ss_cold and 24 at ff_cold. Among the corners run outside CI, ff at 85 C and 1.32 V with fast passives trips at code 3.9 (trim bench). Mismatch moves the trip code by sigma 2.1 codes at ss_cold (codes 50 to 58 over 10 samples), so code 63 lies about 4.5 sigma away there, and code 0 lies 3.9 codes away at ff, 85 C and 1.32 V. A part that reaches either end runs at the typical code with cal_ok low.
 
-The first-stage current has a systematic part of up to about -1 % at the cold corners, because the rsil ballast under the M1 diode does not follow the temperature of the coil resistance that it copies.
+The first-stage current has a systematic part of about +1 % at tt and ss_hot and -1.1 to -1.5 % at the cold corners (nominal runs), because the rsil ballast under the M1 diode does not follow the temperature of the coil resistance that it copies.
 
 The least mu lies at the top of the analysis range, near 20 GHz, where both ports are nearly lossless reactances. Its margin is 1.5 % at the slow corners.
 
-After an MSB step, pbias takes longer than one clock period to settle. A transient of the trim alone at tt, with 1 ns code edges and outside the sign-off benches, read vrep about 5 % high at the MSB decision. From that, a part whose true code lies between 32 and about 35 would drop its MSB and end up to a few LSB low. No corner of the specification has its code in that range; tt calibrated at -40 C comes nearest, at code 37.
+The transient's code is at most one LSB from an operating-point search of the same instance at every corner. A code step leaves a settling error of about 0.1 % of the replica current half a period later, measured at tt and ff_cold in a transient of bias_core and trim_mirror alone outside the sign-off benches, against 1.5 % for one LSB.
 
 The noise figure is from .noise with the coils' loss noise, and ngspice's devices are silent in transient, so the whole-circuit transient says nothing about noise.

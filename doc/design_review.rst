@@ -54,7 +54,7 @@ Findings on the plan
      - A missing or wrong reference still ends in done, with a wrong code and no warning.
      - minor for the rows
      - cal_ok stays low when the search ends at code 0 or 63, and the trim then takes the typical code.
-     - Not covered yet. The logic bench with cmp stuck low and stuck high is on the pending list.
+     - Row logic_bench: the self-checking bench runs searches with no reference, too large a reference, and cmp stuck low and stuck high, and checks the typical code and cal_ok low.
    * - 9
      - The CI time count left out top and the fault reruns. At 2.2 minutes a run, a 2-core machine would pass the 120-minute limit.
      - minor
