@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and the fix that went in. Figures name the bench and corner that showed them.
+Each failure met while the first cut was built, with its cause and the fix that went in. Figures name the bench and corner that showed them. The figures under Amplifier come from rf bench runs with an ideal stand-in for the bias cells, made before bias_core and trim_mirror joined the benches.
 
 Amplifier
 ---------
@@ -37,7 +37,7 @@ Calibration and logic
 ---------------------
 
 Comparator offset
-   The first StrongARM gave an offset of sigma 4 mV against a 5 mV LSB at vrep. A weak tail (1/2 um) keeps the pair near weak inversion, and the latch pairs are 1 um long, so the latch's offset is divided by a larger gain. The cmp bench gives sigma 0.89 mV.
+   The first StrongARM gave an offset of sigma 4 mV against a 5 mV LSB at vrep. A weak tail (1/2 um) keeps the pair near weak inversion, and the latch pairs are 1 um long, so the latch's offset is divided by a larger gain.
 
 Wrong decision one edge late
    An earlier sequence applied the next trial on the same edge that read the comparator for the previous one, so every decision came one trial late. Each edge from the fifth to the tenth now keeps or drops its bit and sets the next trial together.
