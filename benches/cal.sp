@@ -91,7 +91,10 @@ while $bit ge 1
   altermod xdut.xctrl:ctrl_trim0 out_low = $&level0 out_high = $&level0
   set trial_value = "$&trial"
   op
-  if v(xdut.xanalog.vrep) lt v(xdut.xanalog.vref)
+  * read through let, so a missing node stops the run instead of reading as false
+  let vrep_now = v(xdut.xanalog.vrep)
+  let vref_now = v(xdut.xanalog.vref)
+  if vrep_now lt vref_now
     set code = $trial_value
   end
   let next_bit = floor($bit / 2)

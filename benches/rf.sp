@@ -66,18 +66,12 @@ destroy all
 * step 0 with the code found at the other end of the temperature range
 alter vgsel7 dc = 0
 alter vgsel0 dc = $vd
-let level5 = $vd * (floor($cross_code / 32) - 2 * floor($cross_code / 64))
-let level4 = $vd * (floor($cross_code / 16) - 2 * floor($cross_code / 32))
-let level3 = $vd * (floor($cross_code / 8) - 2 * floor($cross_code / 16))
-let level2 = $vd * (floor($cross_code / 4) - 2 * floor($cross_code / 8))
-let level1 = $vd * (floor($cross_code / 2) - 2 * floor($cross_code / 4))
-let level0 = $vd * ($cross_code - 2 * floor($cross_code / 2))
-alter vtrim5 dc = $&level5
-alter vtrim4 dc = $&level4
-alter vtrim3 dc = $&level3
-alter vtrim2 dc = $&level2
-alter vtrim1 dc = $&level1
-alter vtrim0 dc = $&level0
+alter vtrim5 dc = $cross_level5
+alter vtrim4 dc = $cross_level4
+alter vtrim3 dc = $cross_level3
+alter vtrim2 dc = $cross_level2
+alter vtrim1 dc = $cross_level1
+alter vtrim0 dc = $cross_level0
 op
 let stage1_cross = 1e3 * v(xdut.s1) / v(ls_dc)
 set stage1_cross_value = "$&stage1_cross"

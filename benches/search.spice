@@ -86,7 +86,10 @@ while $pass lt 2
     alter vtrim0 dc = $&level0
     set trial_value = "$&trial"
     op
-    if v(xdut.vrep) lt v(xdut.vref)
+    * read through let, so a missing node stops the run instead of reading as false
+    let vrep_now = v(xdut.vrep)
+    let vref_now = v(xdut.vref)
+    if vrep_now lt vref_now
       set code = $trial_value
     end
     let next_bit = floor($bit / 2)
@@ -106,6 +109,14 @@ while $pass lt 2
 end
 echo "search_code = $code"
 echo "search_cross_code = $cross_code"
+
+* trim levels of the other end's code, for the decks that hold it at the corner
+let cross_bit = 5
+while cross_bit ge 0
+  let cross_level = $vd * (floor($cross_code / 2^cross_bit) - 2 * floor($cross_code / 2^(cross_bit + 1)))
+  set cross_level{$&cross_bit} = "$&cross_level"
+  let cross_bit = cross_bit - 1
+end
 
 * hold the code found at the corner and release the reference, as after done
 let level5 = $vd * (floor($code / 32) - 2 * floor($code / 64))

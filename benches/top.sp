@@ -37,9 +37,13 @@ tran $&grid 13.03u $&keep_from 2n
 let done_level = v(done)[length(v(done)) - 1]
 let top_done = done_level gt $vd / 2
 echo "top_done = $&top_done"
-linearize v(rf_out) v(rf_src)
-set wr_singlescale
-set wr_vecnames
-wrdata top.data v(rf_out) v(rf_src)
+
+* no record without done, so the gain script fails
+if top_done gt 0.5
+  linearize v(rf_out) v(rf_src)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata top.data v(rf_out) v(rf_src)
+end
 .endc
 .end

@@ -61,7 +61,7 @@ Noise spectrum plot
    After ``noise`` the current plot holds the integrated noise, so ``inoise_spectrum`` was not found. The rf deck steps back with ``setplot previous``.
 
 Operating points after a saved transient
-   The cal deck's ``save`` line also limits what each later ``op`` keeps, so vrep and vref were missing in the repeated search and it returned code 0. Both nodes are now in the save list.
+   The cal deck's ``save`` line also limits what each later ``op`` keeps, so vrep and vref were missing in the repeated search and it returned code 0. ngspice only warned, because an ``if`` reads a missing vector as false. Both nodes are now in the save list, and the searches read them through ``let``, which stops the run when a node is missing.
 
 A clock edge that does not exist
    The cal deck measured 20 rising clock edges in a 20 us run that holds 19, and the failed measure voided the run. It now counts 19.

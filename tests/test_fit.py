@@ -1,13 +1,12 @@
 import os
-import subprocess
 import sys
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches", "model"))
 import fit  # noqa: E402
+from scripts import figures, run_script  # noqa: E402
 
-SCRIPT = os.path.join(HERE, "..", "benches", "model", "fit.py")
 CASES = os.path.join(HERE, "cases")
 
 
@@ -21,16 +20,9 @@ def read_case(name):
 
 
 def run(*arguments):
-    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
+    return run_script(os.path.join("model", "fit.py"), *arguments)
 
 
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 class KnownFit(unittest.TestCase):

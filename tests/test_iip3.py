@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -9,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import iip3  # noqa: E402
+from scripts import figures, run_script  # noqa: E402
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "iip3.py")
 F1, F2 = 2.44e9, 2.45e9
 STEP = 5e-12
 
@@ -34,12 +33,7 @@ def products(fundamental, lower, upper):
 
 
 def run(path):
-    return subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in text.splitlines() if "=" in line)}
+    return run_script("iip3.py", path)
 
 
 class KnownAnswer(unittest.TestCase):

@@ -1,20 +1,18 @@
 import os
-import subprocess
-import sys
 import unittest
 
+from scripts import figures as read_figures, run_script
+
 HERE = os.path.dirname(__file__)
-SCRIPT = os.path.join(HERE, "..", "benches", "instances.py")
 
 
 def run(case):
     path = os.path.join(HERE, "cases", case) if case else ""
-    return subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
+    return run_script("instances.py", path)
 
 
 def figures(text):
-    return {name.strip(): int(value) for name, value in
-            (line.split("=") for line in text.splitlines() if "=" in line)}
+    return read_figures(text, int)
 
 
 class Instances(unittest.TestCase):

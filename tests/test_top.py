@@ -1,13 +1,11 @@
 import math
 import os
-import subprocess
-import sys
 import tempfile
 import unittest
 
 import numpy as np
+from scripts import figures, run_script
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "top.py")
 FREQUENCY = 2.44e9
 CYCLES = 40
 POINTS = 4000
@@ -27,12 +25,7 @@ def carrier(amplitude, phase=0.0, offset=0.0):
 
 
 def run(path):
-    return subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in text.splitlines() if "=" in line)}
+    return run_script("top.py", path)
 
 
 class KnownAnswer(unittest.TestCase):

@@ -40,7 +40,8 @@ def bias_core(p):
     fingers = p["core_fingers"]
     s.mos(0, -200, "pmos", "MPM", "n1", "pcore", "vdd", "vdd", UNIT_W * fingers, UNIT_L, fingers,
           "%d unit fingers, the same finger as every trim unit" % fingers)
-    s.mos(160, -200, "pmos", "MPD", "pcore", "pcore", "vdd", "vdd", UNIT_W * fingers, UNIT_L, fingers)
+    s.mos(160, -200, "pmos", "MPD", "pcore", "pcore", "vdd", "vdd", UNIT_W * fingers, UNIT_L, fingers,
+          "the mirror's diode, equal to MPM")
     s.mos(320, -200, "nmos", "MND", "n1", "n1", "vss", "vss", p["pair_w"], p["pair_l"], p["pair_ng"],
           "weak inversion, gm/Id near 28")
     s.mos(480, -200, "nmos", "MNK", "pcore", "n1", "ns", "vss", p["k"] * p["pair_w"], p["pair_l"],
@@ -57,13 +58,14 @@ def bias_core(p):
           ratio * p["pair_ng"], "holds the driver drain near n1, or its drain-induced barrier lowering "
           "makes the copies follow vdd")
     s.mos(320, 100, "pmos", "MPP", "pbias", "pbias", "vdd", "vdd", UNIT_W * ratio * fingers, UNIT_L,
-          ratio * fingers)
+          ratio * fingers, "unit fingers at the driver's ratio, so pbias sets the unit current")
 
     # driver cascode gate
     s.text(0, 180, "driver cascode gate")
     s.text(0, 160, "vc follows pcore so that it adds no loop of its own, which would have a second zero state")
     s.text(0, 140, "the pair stays uncascoded: a cascode on MNK made the operating point fail to converge")
-    s.mos(0, 220, "pmos", "MPV", "vc", "pcore", "vdd", "vdd", UNIT_W * p["vc_fingers"], UNIT_L, p["vc_fingers"])
+    s.mos(0, 220, "pmos", "MPV", "vc", "pcore", "vdd", "vdd", UNIT_W * p["vc_fingers"], UNIT_L, p["vc_fingers"],
+          "a few unit fingers, enough to hold vc")
     s.mos(160, 220, "nmos", "MNV2", "vc", "vc", "nv", "vss", 4 * unit_w, p["cascode_l"], 4,
           "4 x the cascode finger, so the driver drains sit just under n1")
     s.mos(320, 220, "nmos", "MNV1", "nv", "nv", "vss", "vss", unit_w, p["pair_l"], 1, "one pair finger")
@@ -75,7 +77,7 @@ def bias_core(p):
           "%d x the core: every steering switch that turns on dumps its gate charge into pcas, "
           "which must settle in about 100 ns" % cas)
     s.mos(480, 400, "nmos", "MCC", "pcas", "vc", "nc", "vss", cas * p["pair_w"], p["cascode_l"],
-          cas * p["pair_ng"])
+          cas * p["pair_ng"], "cascode of MNC, same shape as the driver's")
     s.mos(160, 400, "pmos", "MPC", "pcas", "pcas", "ptop", "vdd", CAS_W * cas * p["cas_fingers"], CAS_L,
           cas * p["cas_fingers"], "cascode fingers")
     s.mos(320, 400, "pmos", "MPT", "ptop", "pcas", "vdd", "vdd", UNIT_W * cas * p["cas_top_fingers"], UNIT_L,
@@ -87,26 +89,28 @@ def bias_core(p):
           p["sense_fingers"], "about 3.5 uA once running")
     s.mos(160, 700, "nmos", "MNL1", "sense", "vdd", "leak", "vss", 0.15, 20, 1,
           "leaker, under 0.3 uA at every corner")
-    s.mos(320, 700, "nmos", "MNL2", "leak", "vdd", "vss", "vss", 0.15, 20, 1)
-    s.mos(480, 700, "pmos", "MPI", "start", "sense", "vdd", "vdd", 0.5, 0.13, 1)
+    s.mos(320, 700, "nmos", "MNL2", "leak", "vdd", "vss", "vss", 0.15, 20, 1, "second half of the leaker")
+    s.mos(480, 700, "pmos", "MPI", "start", "sense", "vdd", "vdd", 0.5, 0.13, 1,
+          "minimum inverter, it only drives the start-up gates")
     s.mos(640, 700, "nmos", "MNI", "start", "sense", "vss", "vss", 0.3, 0.13, 1)
     s.mos(800, 700, "nmos", "MNS", "pcore", "start", "n1", "vss", 1, 0.13, 1, "kicks the core out of zero")
     s.mos(960, 700, "nmos", "MNSP", "pbias", "start", "vss", "vss", 4, 0.13, 2,
           "holds pbias and pcas low until the core runs")
-    s.mos(1120, 700, "nmos", "MNSC", "pcas", "start", "vss", "vss", 1, 0.13, 1)
+    s.mos(1120, 700, "nmos", "MNSC", "pcas", "start", "vss", "vss", 1, 0.13, 1, "pcas follows pbias down")
 
     # pbias boost
     s.text(0, 900, "pbias boost")
     s.text(0, 860, "one pair finger trips at 67 to 87 % of the copy, so the boost is off in operation")
     s.mos(0, 1000, "pmos", "MPBS", "boost_sense", "pbias", "vdd", "vdd", UNIT_W * p["boost_fingers"], UNIT_L,
-          p["boost_fingers"])
-    s.mos(160, 1000, "nmos", "MNBS", "nb", "n1", "vss", "vss", unit_w, p["pair_l"], 1)
-    s.mos(960, 1000, "nmos", "MCB", "boost_sense", "vc", "nb", "vss", unit_w, p["cascode_l"], 1)
-    s.mos(320, 1000, "pmos", "MPBI", "boost", "boost_sense", "vdd", "vdd", 0.5, 0.13, 1)
+          p["boost_fingers"], "unit fingers against one pair finger below")
+    s.mos(160, 1000, "nmos", "MNBS", "nb", "n1", "vss", "vss", unit_w, p["pair_l"], 1, "one pair finger")
+    s.mos(960, 1000, "nmos", "MCB", "boost_sense", "vc", "nb", "vss", unit_w, p["cascode_l"], 1,
+          "one cascode finger, as on the driver")
+    s.mos(320, 1000, "pmos", "MPBI", "boost", "boost_sense", "vdd", "vdd", 0.5, 0.13, 1, "minimum inverter")
     s.mos(480, 1000, "nmos", "MNBI", "boost", "boost_sense", "vss", "vss", 0.3, 0.13, 1)
     s.mos(640, 1000, "nmos", "MNBP", "pbias", "boost", "vss", "vss", 2, 0.13, 1,
           "pulls the unit gates down while the copy is short")
-    s.mos(800, 1000, "nmos", "MNBC", "pcas", "boost", "vss", "vss", 0.5, 0.13, 1)
+    s.mos(800, 1000, "nmos", "MNBC", "pcas", "boost", "vss", "vss", 0.5, 0.13, 1, "pcas follows pbias down")
     return s
 
 
@@ -126,16 +130,17 @@ def trim_mirror(p):
         fingers = round((p["fixed_units"] + extra) * per_unit)
         mirror(s, 0, y, "M%sF" % name, copy + "_u", fingers,
                "%d fixed units%s" % (p["fixed_units"], " and the half unit" if extra else ""))
-        s.mos(160, y, "pmos", "M%sFC" % name, out, "pcas", copy + "_u", "vdd", CAS_W * fingers, CAS_L, fingers)
+        s.mos(160, y, "pmos", "M%sFC" % name, out, "pcas", copy + "_u", "vdd", CAS_W * fingers, CAS_L, fingers,
+              "one cascode finger per unit finger, as on the switches")
         for k in range(p["bits"]):
             x = 400 + 480 * k
             fingers = per_unit << k
             node = "%s_u%d" % (copy, k)
             mirror(s, x, y, "M%s%d" % (name, k), node, fingers, "bit %d" % k)
             s.mos(x + 160, y, "pmos", "MS%s%d" % (name, k), out, "on%d" % k, node, "vdd",
-                  CAS_W * fingers, CAS_L, fingers)
+                  CAS_W * fingers, CAS_L, fingers, "output switch, the unit's cascode" if k == 0 else "")
             s.mos(x + 320, y, "pmos", "MD%s%d" % (name, k), copy + "_dump", "off%d" % k, node, "vdd",
-                  CAS_W * fingers, CAS_L, fingers)
+                  CAS_W * fingers, CAS_L, fingers, "dump switch, equal to the output switch" if k == 0 else "")
         y += 300
 
     # dump loads
@@ -143,7 +148,8 @@ def trim_mirror(p):
     for i, (copy, _, _, _) in enumerate(p["copies"]):
         w, l, ng = p["dump"][copy]
         node = copy + "_dump"
-        s.mos(160 * i, y, "nmos", "MN%sDUMP" % copy.upper(), node, node, "vss", "vss", w, l, ng)
+        s.mos(160 * i, y, "nmos", "MN%sDUMP" % copy.upper(), node, node, "vss", "vss", w, l, ng,
+              "diode that holds the dump near the %s output voltage" % copy)
     y += 300
 
     # cascode copy
@@ -158,7 +164,8 @@ def trim_mirror(p):
     for k in range(p["bits"]):
         x = 1280 * k
         t, tb, off = "trim%d" % k, "trim%d_b" % k, "off%d" % k
-        s.mos(x, y, "pmos", "MPTI%d" % k, tb, t, "vdd", "vdd", 0.6, 0.13, 1)
+        s.mos(x, y, "pmos", "MPTI%d" % k, tb, t, "vdd", "vdd", 0.6, 0.13, 1,
+              "minimum inverter for the complement" if k == 0 else "")
         s.mos(x + 160, y, "nmos", "MNTI%d" % k, tb, t, "vss", "vss", 0.3, 0.13, 1)
         s.mos(x + 320, y, "pmos", "MPON%d" % k, "on%d" % k, t, "vdd", "vdd", 0.3, 0.5, 1,
               "weak pull-ups and strong pull-downs: the new path turns on before the old one turns off, "
@@ -173,12 +180,13 @@ def trim_mirror(p):
 
     # replica and reference switches
     s.text(0, y - 100, "replica and reference switches")
-    s.mos(0, y, "pmos", "MPREN", "rep_en_b", "rep_en", "vdd", "vdd", 0.6, 0.13, 1)
+    s.mos(0, y, "pmos", "MPREN", "rep_en_b", "rep_en", "vdd", "vdd", 0.6, 0.13, 1, "minimum inverter")
     s.mos(160, y, "nmos", "MNREN", "rep_en_b", "rep_en", "vss", "vss", 0.3, 0.13, 1)
     s.mos(320, y, "nmos", "MNREP", "rep_out", "rep_en", "vrep", "vss", 10, 0.13, 2,
           "wide, because vrep reaches 0.45 V at 1.08 V and hot")
-    s.mos(480, y, "nmos", "MNREPOFF", "rep_out", "rep_en_b", "vss", "vss", 1, 0.13, 1)
-    s.mos(640, y, "nmos", "MNREF", "iref", "ref_en", "vref", "vss", 10, 0.13, 2)
+    s.mos(480, y, "nmos", "MNREPOFF", "rep_out", "rep_en_b", "vss", "vss", 1, 0.13, 1,
+          "takes the replica current once the search ends")
+    s.mos(640, y, "nmos", "MNREF", "iref", "ref_en", "vref", "vss", 10, 0.13, 2, "equal to MNREP")
     y += 300
 
     # comparator inputs

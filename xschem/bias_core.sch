@@ -28,6 +28,7 @@ C {lab_pin.sym} 180 -170 0 0 {name=l9 sig_type=std_logic lab=pcore}
 C {lab_pin.sym} 140 -200 0 0 {name=l10 sig_type=std_logic lab=pcore}
 C {lab_pin.sym} 180 -230 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {the mirror's diode, equal to MPM} 200 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=MND l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -72,6 +73,7 @@ C {lab_pin.sym} 340 130 0 0 {name=l31 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 300 100 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 340 70 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 100 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {unit fingers at the driver's ratio, so pbias sets the unit current} 360 140 0 0 0.2 0.2 {}
 T {driver cascode gate} 0 180 0 0 0.2 0.2 {}
 T {vc follows pcore so that it adds no loop of its own, which would have a second zero state} 0 160 0 0 0.2 0.2 {}
 T {the pair stays uncascoded: a cascode on MNK made the operating point fail to converge} 0 140 0 0 0.2 0.2 {}
@@ -82,6 +84,7 @@ C {lab_pin.sym} 20 250 0 0 {name=l35 sig_type=std_logic lab=vc}
 C {lab_pin.sym} -20 220 0 0 {name=l36 sig_type=std_logic lab=pcore}
 C {lab_pin.sym} 20 190 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 220 0 0 {name=l38 sig_type=std_logic lab=vdd}
+T {a few unit fingers, enough to hold vc} 40 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 220 0 0 {name=MNV2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -114,6 +117,7 @@ C {lab_pin.sym} 500 370 0 0 {name=l51 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 460 400 0 0 {name=l52 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 500 430 0 0 {name=l53 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 500 400 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {cascode of MNC, same shape as the driver's} 520 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=MPC l=0.3u w=122.4u ng=408 m=1 model=sg13_lv_pmos spiceprefix=X
 as=23.346p ad=23.256p ps=278.64u pd=277.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -154,6 +158,7 @@ C {lab_pin.sym} 340 670 0 0 {name=l71 sig_type=std_logic lab=leak}
 C {lab_pin.sym} 300 700 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 730 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 700 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {second half of the leaker} 360 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 700 0 0 {name=MPI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -161,6 +166,7 @@ C {lab_pin.sym} 500 730 0 0 {name=l75 sig_type=std_logic lab=start}
 C {lab_pin.sym} 460 700 0 0 {name=l76 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 500 670 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 700 0 0 {name=l78 sig_type=std_logic lab=vdd}
+T {minimum inverter, it only drives the start-up gates} 520 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 700 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -191,6 +197,7 @@ C {lab_pin.sym} 1140 670 0 0 {name=l91 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1100 700 0 0 {name=l92 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1140 730 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 700 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {pcas follows pbias down} 1160 740 0 0 0.2 0.2 {}
 T {pbias boost} 0 900 0 0 0.2 0.2 {}
 T {one pair finger trips at 67 to 87 % of the copy, so the boost is off in operation} 0 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPBS l=8u w=0.9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -200,6 +207,7 @@ C {lab_pin.sym} 20 1030 0 0 {name=l95 sig_type=std_logic lab=boost_sense}
 C {lab_pin.sym} -20 1000 0 0 {name=l96 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 970 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1000 0 0 {name=l98 sig_type=std_logic lab=vdd}
+T {unit fingers against one pair finger below} 40 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1000 0 0 {name=MNBS l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -207,6 +215,7 @@ C {lab_pin.sym} 180 970 0 0 {name=l99 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 140 1000 0 0 {name=l100 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 180 1030 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 1000 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {one pair finger} 200 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1000 0 0 {name=MCB l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -214,6 +223,7 @@ C {lab_pin.sym} 980 970 0 0 {name=l103 sig_type=std_logic lab=boost_sense}
 C {lab_pin.sym} 940 1000 0 0 {name=l104 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 980 1030 0 0 {name=l105 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 980 1000 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {one cascode finger, as on the driver} 1000 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1000 0 0 {name=MPBI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -221,6 +231,7 @@ C {lab_pin.sym} 340 1030 0 0 {name=l107 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 300 1000 0 0 {name=l108 sig_type=std_logic lab=boost_sense}
 C {lab_pin.sym} 340 970 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1000 0 0 {name=l110 sig_type=std_logic lab=vdd}
+T {minimum inverter} 360 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1000 0 0 {name=MNBI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -243,4 +254,5 @@ C {lab_pin.sym} 820 970 0 0 {name=l119 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 780 1000 0 0 {name=l120 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 820 1030 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1000 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {pcas follows pbias down} 840 1040 0 0 0.2 0.2 {}
 T {generated by xschem/bias_cells.py: edit the device lists there, not this file} -400 -1000 0 0 0.2 0.2 {}

@@ -76,6 +76,7 @@ C {lab_pin.sym} 20 130 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 100 0 0 {name=l33 sig_type=std_logic lab=gselb0}
 C {lab_pin.sym} 20 70 0 0 {name=l34 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 20 100 0 0 {name=l35 sig_type=std_logic lab=vdd}
+T {equal to the nmos, for taps near vdd} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -72,10 +72,10 @@ def lna_core(p):
     s.text(300, 150, "cascode bias")
     s.mos(300, 250, "nmos", "MCI", "icas", "icas", "vss", "vss", p["ci_w"], p["m1_l"], 1,
           "1.4/0.35, holds icas near the ilna1 level")
-    s.mos(500, 250, "nmos", "MCM", "pcas", "icas", "vss", "vss", p["ci_w"], p["m1_l"], 1, "")
+    s.mos(500, 250, "nmos", "MCM", "pcas", "icas", "vss", "vss", p["ci_w"], p["m1_l"], 1, "equal to MCI")
     s.mos(700, 250, "pmos", "MCP", "pcas", "pcas", "vdd", "vdd", p["cp_w"], 0.5, p["cp_ng"],
           "20/0.5, low saturation voltage under vcas at 1.08 V")
-    s.mos(900, 250, "pmos", "MCS", "vcas", "pcas", "vdd", "vdd", p["cp_w"], 0.5, p["cp_ng"], "")
+    s.mos(900, 250, "pmos", "MCS", "vcas", "pcas", "vdd", "vdd", p["cp_w"], 0.5, p["cp_ng"], "equal to MCP")
     s.mos(300, 450, "nmos", "MC2", "vcas", "vcas", "nc1", "vss", p["c2_w"], p["m2_l"], 1,
           "M2 at a third of its current density")
     s.mos(500, 450, "nmos", "MC1", "nc1", "nc1", "vss", "vss", p["c1_w"], p["m1_l"], 1,
@@ -161,7 +161,8 @@ def gain_ladder(p, taps):
         x = 200 * i
         s.mos(x, -50, "nmos", "MN%d" % i, tap, "gsel%d" % i, "vctrl", "vss", 1, 0.13, 1,
               "minimum switches, they only charge the gate filter" if i == 0 else "")
-        s.mos(x, 100, "pmos", "MP%d" % i, tap, "gselb%d" % i, "vctrl", "vdd", 1, 0.13, 1, "")
+        s.mos(x, 100, "pmos", "MP%d" % i, tap, "gselb%d" % i, "vctrl", "vdd", 1, 0.13, 1,
+              "equal to the nmos, for taps near vdd" if i == 0 else "")
         s.mos(x, 250, "pmos", "MIP%d" % i, "gselb%d" % i, "gsel%d" % i, "vdd", "vdd", 1, 0.13, 1,
               "local inverter for the pmos gate" if i == 0 else "")
         s.mos(x, 400, "nmos", "MIN%d" % i, "gselb%d" % i, "gsel%d" % i, "vss", "vss", 0.5, 0.13, 1, "")

@@ -203,6 +203,7 @@ C {lab_pin.sym} 520 220 0 0 {name=l102 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 480 250 0 0 {name=l103 sig_type=std_logic lab=icas}
 C {lab_pin.sym} 520 280 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 250 0 0 {name=l105 sig_type=std_logic lab=vss}
+T {equal to MCI} 540 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 250 0 0 {name=MCP l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -218,6 +219,7 @@ C {lab_pin.sym} 920 280 0 0 {name=l110 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 880 250 0 0 {name=l111 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 920 220 0 0 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 250 0 0 {name=l113 sig_type=std_logic lab=vdd}
+T {equal to MCP} 940 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MC2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
