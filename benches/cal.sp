@@ -69,6 +69,19 @@ meas tran ok_level find v(cal_ok) at=19u
 let cal_ok = ok_level gt half
 echo "cal_ok = $&cal_ok"
 
+* the transient for the datasheet, on the time step's grid
+linearize
+let level = $vd / 2
+let trim_code = 32 * (v(trim5) gt level) + 16 * (v(trim4) gt level) + 8 * (v(trim3) gt level)
++ + 4 * (v(trim2) gt level) + 2 * (v(trim1) gt level) + (v(trim0) gt level)
+let m1_ma = 1e3 * abs(i(l.xdut.xanalog.xls.l1))
+let supply_ma = -1e3 * i(v.xsupply.vsource)
+let vrep_v = v(xdut.xanalog.vrep)
+let vref_v = v(xdut.xanalog.vref)
+set wr_singlescale
+set wr_vecnames
+wrdata cal_transient.txt trim_code vrep_v vref_v m1_ma supply_ma
+
 * the same instance searched again in operating points: the bridges that drive the trim
 * and the enables are held at fixed levels, and the reference is lent again
 altermod xdut.xctrl:ctrl_ref_en out_low = $vd

@@ -10,7 +10,7 @@ fail() {
 
 iverilog -g2012 -o "$work/logic.vvp" benches/logic_tb.sv model/coulna_model.sv rtl/coulna_ctrl.sv \
   || fail "the self-checking bench does not compile"
-vvp -n "$work/logic.vvp" > "$work/logic.log" || fail "the self-checking bench stopped, see $work/logic.log"
+vvp -n "$work/logic.vvp" +coulna_parameters=model/parameters/tt.txt > "$work/logic.log" || fail "the self-checking bench stopped, see $work/logic.log"
 grep '^fail ' "$work/logic.log" || true
 grep -E '^(checks|failures) = [0-9]+$' "$work/logic.log" || true
 grep -qE '^failures = [0-9]+$' "$work/logic.log" || fail "the self-checking bench printed no failures line"

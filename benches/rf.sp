@@ -44,10 +44,19 @@ let s11curve0 = db(2 * v(rf_in) - 1)
 let s11worst0 = vecmax(s11curve0[100,180])
 set gain0_value = "$&gain0"
 set s11worst0_value = "$&s11worst0"
-noise v(rf_out) vport lin 3 2.43g 2.45g 1
+noise v(rf_out) vport lin 31 2.3g 2.6g 1
 * the spectrum is the plot before the integrated noise
 setplot previous
-let nf0 = 10 * log10(1 + inoise_spectrum[1]^2 / (4 * 1.380649e-23 * 290 * 50))
+if abs(frequency[14] - 2.44e9) > 1e3
+  echo "error: 2.44 GHz is not on the noise grid"
+  quit 1
+end
+let nf_curve = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+let nf0 = nf_curve[14]
+* the curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata rf_nf_step0.txt nf_curve
 set nf0_value = "$&nf0"
 destroy all
 

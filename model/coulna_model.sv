@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
-// the defaults are a block fit at tt. A file of "name value" lines named by +coulna_parameters=FILE
-// replaces them, as the model bench does with its own fit at each corner.
+// every parameter comes from a file of "name value" lines named by +coulna_parameters=FILE; the model
+// bench writes one for each corner (model/parameters/CORNER.txt), and the model stops without one
 
 module coulna_model (
   input  logic       clk,
@@ -24,109 +24,126 @@ module coulna_model (
   localparam int  BASE_UNITS = 40;
 
   // beta multiplier, n UT ln(K) / R
-  real slope_factor = 1.2945;
-  real area_ratio = 8.0;
-  real bias_res = 16.90e3;
-  real bias_res_tc = 1.69e-4;
-  real fit_temp = 27.0;
-  real temp = 27.0;
+  real slope_factor;
+  real area_ratio;
+  real bias_res;
+  real bias_res_tc;
+  real fit_temp;
+  real temp;
 
   // trim mirror: unit current per core current, copies per unit, comparator
-  real unit_gain = 0.03533;
-  real copy1_ratio = 199.89;
-  real copy2_ratio = 24.97;
-  real ref_res = 29.36e3;
-  real cmp_offset = 0.0;
-  real settle_tau = 70.0;
+  real unit_gain;
+  real copy1_ratio;
+  real copy2_ratio;
+  real ref_res;
+  real cmp_offset;
+  real settle_tau;
 
   // lna: stage currents per copy current, tanks at 2.44 GHz, and each stage's short-circuit
   // transfer at three stage currents (A/V incident for stage 1, A/V at tank 1 for stage 2)
-  real stage1_ratio = 0.9897;
-  real stage2_ratio = 7.992;
-  real stage1_current [0:2] = '{1.0148e-3, 1.9848e-3, 2.9478e-3};
-  real stage1_transfer [0:2] = '{0.027881, 0.036189, 0.040662};
-  real stage2_current [0:2] = '{1.0141e-3, 1.9973e-3, 2.9810e-3};
-  real stage2_transfer [0:2] = '{0.0097586, 0.015072, 0.018550};
-  real tank1_re = 252.3;
-  real tank1_im = 55.23;
-  real tank2 = 218.6;
+  real stage1_ratio;
+  real stage2_ratio;
+  real stage1_current [0:2];
+  real stage1_transfer [0:2];
+  real stage2_current [0:2];
+  real stage2_transfer [0:2];
+  real tank1_re;
+  real tank1_im;
+  real tank2;
 
   // shunt of the gain device on tank 1 at each step, siemens
-  real shunt_g [0:7] = '{2.029e-5, 1.348e-3, 2.917e-3, 5.217e-3, 8.373e-3, 1.208e-2, 1.483e-2, 6.953e-3};
-  real shunt_b [0:7] = '{8.085e-4, 9.447e-4, 1.211e-3, 1.902e-3, 3.569e-3, 7.218e-3, 1.518e-2, 2.900e-2};
+  real shunt_g [0:7];
+  real shunt_b [0:7];
 
   logic ready = 1'b0;
 
   // parameter file
+  localparam int PARAMETERS = 45;
+
   task automatic load_parameters(input reg [8*256-1:0] path);
-    integer file, count, line;
+    integer file, count, line, index;
+    reg [8*256-1:0] text;
     reg [8*32-1:0] name;
+    reg [PARAMETERS-1:0] given;
     real value;
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "coulna_model: cannot open %0s", path);
     line = 0;
-    while (!$feof(file)) begin
-      count = $fscanf(file, "%s %f\n", name, value);
+    given = '0;
+    while ($fgets(text, file) != 0) begin
       line = line + 1;
+      name = "";
+      count = $sscanf(text, "%s %f", name, value);
+
+      // comments start with a lone #, and blank lines are skipped
+      if (name == "#" || count <= 0)
+        continue;
       if (count != 2)
         $fatal(1, "coulna_model: %0s line %0d is not a name and a number", path, line);
+      index = -1;
       case (name)
-        "slope_factor": slope_factor = value;
-        "area_ratio":   area_ratio = value;
-        "bias_res":     bias_res = value;
-        "bias_res_tc":  bias_res_tc = value;
-        "fit_temp":     fit_temp = value;
-        "temp":         temp = value;
-        "unit_gain":    unit_gain = value;
-        "copy1_ratio":  copy1_ratio = value;
-        "copy2_ratio":  copy2_ratio = value;
-        "ref_res":      ref_res = value;
-        "cmp_offset":   cmp_offset = value;
-        "settle_tau":   settle_tau = value;
-        "stage1_ratio": stage1_ratio = value;
-        "stage2_ratio": stage2_ratio = value;
-        "stage1_current0": stage1_current[0] = value;
-        "stage1_current1": stage1_current[1] = value;
-        "stage1_current2": stage1_current[2] = value;
-        "stage1_transfer0": stage1_transfer[0] = value;
-        "stage1_transfer1": stage1_transfer[1] = value;
-        "stage1_transfer2": stage1_transfer[2] = value;
-        "stage2_current0": stage2_current[0] = value;
-        "stage2_current1": stage2_current[1] = value;
-        "stage2_current2": stage2_current[2] = value;
-        "stage2_transfer0": stage2_transfer[0] = value;
-        "stage2_transfer1": stage2_transfer[1] = value;
-        "stage2_transfer2": stage2_transfer[2] = value;
-        "tank1_re":     tank1_re = value;
-        "tank1_im":     tank1_im = value;
-        "tank2":        tank2 = value;
-        "shunt_g0": shunt_g[0] = value;
-        "shunt_g1": shunt_g[1] = value;
-        "shunt_g2": shunt_g[2] = value;
-        "shunt_g3": shunt_g[3] = value;
-        "shunt_g4": shunt_g[4] = value;
-        "shunt_g5": shunt_g[5] = value;
-        "shunt_g6": shunt_g[6] = value;
-        "shunt_g7": shunt_g[7] = value;
-        "shunt_b0": shunt_b[0] = value;
-        "shunt_b1": shunt_b[1] = value;
-        "shunt_b2": shunt_b[2] = value;
-        "shunt_b3": shunt_b[3] = value;
-        "shunt_b4": shunt_b[4] = value;
-        "shunt_b5": shunt_b[5] = value;
-        "shunt_b6": shunt_b[6] = value;
-        "shunt_b7": shunt_b[7] = value;
+        "slope_factor":     begin slope_factor = value; index = 0; end
+        "area_ratio":       begin area_ratio = value; index = 1; end
+        "bias_res":         begin bias_res = value; index = 2; end
+        "bias_res_tc":      begin bias_res_tc = value; index = 3; end
+        "fit_temp":         begin fit_temp = value; index = 4; end
+        "temp":             begin temp = value; index = 5; end
+        "unit_gain":        begin unit_gain = value; index = 6; end
+        "copy1_ratio":      begin copy1_ratio = value; index = 7; end
+        "copy2_ratio":      begin copy2_ratio = value; index = 8; end
+        "ref_res":          begin ref_res = value; index = 9; end
+        "cmp_offset":       begin cmp_offset = value; index = 10; end
+        "settle_tau":       begin settle_tau = value; index = 11; end
+        "stage1_ratio":     begin stage1_ratio = value; index = 12; end
+        "stage2_ratio":     begin stage2_ratio = value; index = 13; end
+        "stage1_current0":  begin stage1_current[0] = value; index = 14; end
+        "stage1_current1":  begin stage1_current[1] = value; index = 15; end
+        "stage1_current2":  begin stage1_current[2] = value; index = 16; end
+        "stage1_transfer0": begin stage1_transfer[0] = value; index = 17; end
+        "stage1_transfer1": begin stage1_transfer[1] = value; index = 18; end
+        "stage1_transfer2": begin stage1_transfer[2] = value; index = 19; end
+        "stage2_current0":  begin stage2_current[0] = value; index = 20; end
+        "stage2_current1":  begin stage2_current[1] = value; index = 21; end
+        "stage2_current2":  begin stage2_current[2] = value; index = 22; end
+        "stage2_transfer0": begin stage2_transfer[0] = value; index = 23; end
+        "stage2_transfer1": begin stage2_transfer[1] = value; index = 24; end
+        "stage2_transfer2": begin stage2_transfer[2] = value; index = 25; end
+        "tank1_re":         begin tank1_re = value; index = 26; end
+        "tank1_im":         begin tank1_im = value; index = 27; end
+        "tank2":            begin tank2 = value; index = 28; end
+        "shunt_g0":         begin shunt_g[0] = value; index = 29; end
+        "shunt_g1":         begin shunt_g[1] = value; index = 30; end
+        "shunt_g2":         begin shunt_g[2] = value; index = 31; end
+        "shunt_g3":         begin shunt_g[3] = value; index = 32; end
+        "shunt_g4":         begin shunt_g[4] = value; index = 33; end
+        "shunt_g5":         begin shunt_g[5] = value; index = 34; end
+        "shunt_g6":         begin shunt_g[6] = value; index = 35; end
+        "shunt_g7":         begin shunt_g[7] = value; index = 36; end
+        "shunt_b0":         begin shunt_b[0] = value; index = 37; end
+        "shunt_b1":         begin shunt_b[1] = value; index = 38; end
+        "shunt_b2":         begin shunt_b[2] = value; index = 39; end
+        "shunt_b3":         begin shunt_b[3] = value; index = 40; end
+        "shunt_b4":         begin shunt_b[4] = value; index = 41; end
+        "shunt_b5":         begin shunt_b[5] = value; index = 42; end
+        "shunt_b6":         begin shunt_b[6] = value; index = 43; end
+        "shunt_b7":         begin shunt_b[7] = value; index = 44; end
         default: $fatal(1, "coulna_model: unknown parameter %0s in %0s", name, path);
       endcase
+      if (given[index])
+        $fatal(1, "coulna_model: %0s is given twice in %0s", name, path);
+      given[index] = 1'b1;
     end
     $fclose(file);
+    if (given !== '1)
+      $fatal(1, "coulna_model: %0s gives %0d of the %0d parameters", path, $countones(given), PARAMETERS);
   endtask
 
   initial begin
     reg [8*256-1:0] path;
-    if ($value$plusargs("coulna_parameters=%s", path))
-      load_parameters(path);
+    if (!$value$plusargs("coulna_parameters=%s", path))
+      $fatal(1, "coulna_model: no +coulna_parameters=FILE, the model has no built-in fit");
+    load_parameters(path);
     ready = 1'b1;
   end
 

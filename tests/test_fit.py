@@ -66,7 +66,7 @@ class KnownFit(unittest.TestCase):
         result = run("fit", "27", case("model_blocks.log"), case("model_bias.log"))
         self.assertEqual(result.returncode, 0, result.stderr)
         lines = dict(line.split() for line in result.stdout.splitlines())
-        self.assertEqual(len(lines), 43)
+        self.assertEqual(len(lines), 45)
         self.assertAlmostEqual(float(lines["copy1_ratio"]), 200.0, delta=1e-4)
         self.assertAlmostEqual(float(lines["stage2_current2"]), 3e-3, delta=1e-12)
         self.assertAlmostEqual(float(lines["tank1_im"]), -40.0, delta=1e-6)
@@ -146,6 +146,28 @@ class Compare(unittest.TestCase):
         self.assertAlmostEqual(got["gain_min_err_db"], -0.5, delta=1e-9)
         self.assertEqual(got["model_code"], 22)
         self.assertEqual(got["transistor_code"], 21)
+
+    def test_worst_step_above(self):
+        result = run("compare", case("model_model.log"), case("model_reference_low.log"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        got = figures(result.stdout)
+        self.assertAlmostEqual(got["step_err_s5_db"], -0.1, delta=1e-9)
+        self.assertAlmostEqual(got["step_err_worst_db"], 2.0, delta=1e-9)
+        self.assertEqual(got["step_err_worst_step"], 3)
+
+    def test_worst_step_below(self):
+        result = run("compare", case("model_model.log"), case("model_reference_high.log"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        got = figures(result.stdout)
+        self.assertAlmostEqual(got["step_err_s6_db"], 0.5, delta=1e-9)
+        self.assertAlmostEqual(got["step_err_worst_db"], -3.0, delta=1e-9)
+        self.assertEqual(got["step_err_worst_step"], 2)
+
+    def test_missing_step(self):
+        result = run("compare", case("model_model.log"), case("model_reference_no_step4.log"))
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("missing ref_gain_s4_db", result.stderr)
+        self.assertNotIn("step_err_worst_db", result.stdout)
 
     def test_stopped_reference(self):
         result = run("compare", case("model_model.log"), case("model_reference_stopped.log"))

@@ -154,6 +154,10 @@ def fit(figures, temp):
         if parameters[f"shunt_g{step}"] < 0:
             raise FitError(f"shunt_g{step} is negative")
 
+    # not fitted: the comparator's offset and the settling time constant of vref and vrep, ns
+    parameters["cmp_offset"] = 0.0
+    parameters["settle_tau"] = 70.0
+
     slope = parameters["slope_factor"]
     if not 1.0 < slope < 2.0:
         raise FitError(f"slope factor {slope:.3f} is outside 1 to 2, so the pair is not in weak inversion")
@@ -168,6 +172,17 @@ def compare(model, reference):
     figures["transistor_gain_max_db"] = reference["ref_gain_max_db"]
     figures["model_gain_min_db"] = model["model_gain_min_db"]
     figures["transistor_gain_min_db"] = reference["ref_gain_min_db"]
+
+    # every step, and the step whose error is largest in size
+    errors = []
+    for step in STEPS:
+        error = need(model, f"model_gain_s{step}_db", False) - need(reference, f"ref_gain_s{step}_db", False)
+        figures[f"step_err_s{step}_db"] = error
+        errors.append((abs(error), step, error))
+    _, worst_step, worst_error = max(errors)
+    figures["step_err_worst_db"] = worst_error
+    figures["step_err_worst_step"] = worst_step
+
     figures["model_code"] = need(model, "model_code", False)
     figures["transistor_code"] = need(reference, "ref_code", False)
     figures["model_stage1_ma"] = 1e3 * need(model, "model_stage1_current")
@@ -198,7 +213,7 @@ def main(arguments):
             print(" ".join(bias_resistor(handle.read())))
     elif command == "fit" and len(rest) >= 2:
         for name, value in fit(read_files(rest[1:]), float(rest[0])).items():
-            print(f"{name} {value:.9g}")
+            print(f"{name} {value:.7g}")
     elif command == "compare" and len(rest) == 2:
         model = read_files(rest[:1])
         reference = read_files(rest[1:])

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// one calibration of the model with coulna_ctrl, then its gain at steps 0 and 7
+// one calibration of the model with coulna_ctrl, then its gain at every step
 
 module model_tb;
 
@@ -12,7 +12,8 @@ module model_tb;
   logic [7:0] gsel;
   real iref = 10.0e-6;
   real vref, vrep, ifirst, gain_db;
-  real gain_max, gain_min, stage1_current;
+  real gain_step [0:7];
+  real stage1_current;
   integer edges = 0;
 
   coulna_ctrl ctrl (
@@ -45,16 +46,19 @@ module model_tb;
     if (done !== 1'b1)
       $fatal(1, "model_tb: no done after %0d edges", edges);
     stage1_current = ifirst;
-    gain_max = gain_db;
-    gain = 3'd7;
-    #1 gain_min = gain_db;
+    for (int step = 0; step < 8; step++) begin
+      gain = 3'(step);
+      #1 gain_step[step] = gain_db;
+    end
 
     $display("model_code = %0d", trim);
     $display("model_cal_ok = %0d", cal_ok);
     $display("model_done_edges = %0d", edges);
     $display("model_stage1_current = %.6g", stage1_current);
-    $display("model_gain_max_db = %.6g", gain_max);
-    $display("model_gain_min_db = %.6g", gain_min);
+    $display("model_gain_max_db = %.6g", gain_step[0]);
+    $display("model_gain_min_db = %.6g", gain_step[7]);
+    for (int step = 0; step < 8; step++)
+      $display("model_gain_s%0d_db = %.6g", step, gain_step[step]);
     $finish;
   end
 

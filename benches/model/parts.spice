@@ -21,6 +21,11 @@ vdrain1 drain1 d1 0
 xld2 vdd drain2 coil ind={ld2}
 vdrain2 drain2 out 0
 xload out 0 mixer_load
+* the wire estimates that coulna_analog puts on the lna_core ports
+cw_lg_in lg_in 0 20f
+cw_g1 g1 0 20f
+cw_d1 d1 0 30f
+cw_out out 0 40f
 .ends model_lna
 
 * gain step select: logic levels behind 1 kohm

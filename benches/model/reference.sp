@@ -1,4 +1,4 @@
-coulna model bench: transistor gain at 2.44 ghz, gain steps 0 and 7, on the rf bench's circuit
+coulna model bench: transistor gain at 2.44 ghz at every gain step, on the rf bench's circuit
 * the rf bench's netlist and its trim search are placed above this line by model.sh
 
 .control
@@ -22,15 +22,25 @@ end
 * incident voltage is half the port's open-circuit 1 V
 let gain0 = db(2 * v(rf_out))
 echo "ref_gain_max_db = $&gain0"
+echo "ref_gain_s0_db = $&gain0"
 destroy all
 
-* step 7
-alter vgsel0 dc = 0
-alter vgsel7 dc = $vd
-op
-ac lin 1 2.44g 2.44g
-let gain7 = db(2 * v(rf_out))
-echo "ref_gain_min_db = $&gain7"
+* steps 1 to 7
+let step = 1
+while step le 7
+  let previous = step - 1
+  alter vgsel$&previous dc = 0
+  alter vgsel$&step dc = $vd
+  op
+  ac lin 1 2.44g 2.44g
+  let gain = db(2 * v(rf_out))
+  echo "ref_gain_s{$&step}_db = $&gain"
+  if step = 7
+    echo "ref_gain_min_db = $&gain"
+  end
+  destroy all
+  let step = step + 1
+end
 quit 0
 .endc
 .end
