@@ -8,13 +8,8 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__fi
 # unit finger of the trim copies and of the pbias diode, and its cascode finger
 UNIT_W, UNIT_L = 3.75, 8
 CAS_W, CAS_L = 7.5, 0.3
-# narrow finger of the core mirror and the sense devices, which match nothing in the trim mirror
-CORE_W = 0.15
 
 P = dict(
-    core_fingers=34, pair_w=40, pair_ng=8, k=8, pair_l=2, core_r_l=45.6, cascode_l=0.5, vc_fingers=4,
-    pdrive_ratio=20, pcas_ratio=12, cas_fingers=34, cas_top_fingers=30, pbias_fingers=27, ptop_fingers=20,
-    sense_fingers=24, boost_fingers=6,
     fixed_units=40, bits=6,
     copies=[("rep", "rep_out", 1, 0), ("lna1", "ilna1", 8, 0.5), ("lna2", "ilna2", 1, 0)],
     dump=dict(rep=(100, 1, 20), lna1=(100, 0.35, 20), lna2=(15, 0.35, 3)),
@@ -30,90 +25,6 @@ def ports(s, entries):
 
 def mirror(s, x, y, name, drain, fingers, note=""):
     s.mos(x, y, "pmos", name, drain, "pbias", "vdd", "vdd", UNIT_W * fingers, UNIT_L, fingers, note)
-
-
-def bias_core(p):
-    s = Sheet()
-    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("opin", "pbias"), ("opin", "pcas")])
-    unit_w = p["pair_w"] / p["pair_ng"]
-
-    # beta multiplier
-    s.text(0, -300, "beta multiplier")
-    fingers = p["core_fingers"]
-    s.mos(0, -200, "pmos", "MPM", "n1", "pcore", "vdd", "vdd", CORE_W * fingers, UNIT_L, fingers,
-          "%d narrow fingers, long so the core current sits in strong inversion" % fingers)
-    s.mos(160, -200, "pmos", "MPD", "pcore", "pcore", "vdd", "vdd", CORE_W * fingers, UNIT_L, fingers,
-          "the mirror's diode, equal to MPM")
-    s.mos(320, -200, "nmos", "MND", "n1", "n1", "vss", "vss", p["pair_w"], p["pair_l"], p["pair_ng"],
-          "weak inversion, gm/Id near 28")
-    s.mos(480, -200, "nmos", "MNK", "pcore", "n1", "ns", "vss", p["k"] * p["pair_w"], p["pair_l"],
-          p["k"] * p["pair_ng"], "K = %d" % p["k"])
-    s.res(640, -200, "rppd", "Rcore", "ns", "vss", 1, p["core_r_l"],
-          "%.1f kohm sets n UT ln K / R, the knob that centres the trim" % ((260 * p["core_r_l"] + 70) / 1e3))
-
-    # pbias driver
-    s.text(0, 0, "pbias driver")
-    ratio = p["pdrive_ratio"]
-    s.mos(0, 100, "nmos", "MNP", "np", "n1", "vss", "vss", ratio * p["pair_w"], p["pair_l"],
-          ratio * p["pair_ng"], "%d x the core, so the unit gates of about 400 pF settle in a few us" % ratio)
-    s.mos(160, 100, "nmos", "MCP", "pbias", "vc", "np", "vss", ratio * p["pair_w"], p["cascode_l"],
-          ratio * p["pair_ng"], "holds the driver drain near n1, or its drain-induced barrier lowering "
-          "makes the copies follow vdd")
-    s.mos(320, 100, "pmos", "MPP", "pbias", "pbias", "vdd", "vdd", UNIT_W * p["pbias_fingers"], UNIT_L,
-          p["pbias_fingers"], "trim unit fingers at the driver's ratio, so pbias sets the unit current")
-
-    # driver cascode gate
-    s.text(0, 180, "driver cascode gate")
-    s.text(0, 160, "vc follows pcore so that it adds no loop of its own, which would have a second zero state")
-    s.text(0, 140, "the pair stays uncascoded: a cascode on MNK made the operating point fail to converge")
-    s.mos(0, 220, "pmos", "MPV", "vc", "pcore", "vdd", "vdd", CORE_W * p["vc_fingers"], UNIT_L, p["vc_fingers"],
-          "a few core fingers, enough to hold vc")
-    s.mos(160, 220, "nmos", "MNV2", "vc", "vc", "nv", "vss", 4 * unit_w, p["cascode_l"], 4,
-          "4 x the cascode finger, so the driver drains sit just under n1")
-    s.mos(320, 220, "nmos", "MNV1", "nv", "nv", "vss", "vss", unit_w, p["pair_l"], 1, "one pair finger")
-
-    # cascode bias
-    s.text(0, 300, "cascode bias")
-    cas = p["pcas_ratio"]
-    s.mos(0, 400, "nmos", "MNC", "nc", "n1", "vss", "vss", cas * p["pair_w"], p["pair_l"], cas * p["pair_ng"],
-          "%d x the core: every steering switch that turns on dumps its gate charge into pcas, "
-          "which must settle in about 100 ns" % cas)
-    s.mos(480, 400, "nmos", "MCC", "pcas", "vc", "nc", "vss", cas * p["pair_w"], p["cascode_l"],
-          cas * p["pair_ng"], "cascode of MNC, same shape as the driver's")
-    s.mos(160, 400, "pmos", "MPC", "pcas", "pcas", "ptop", "vdd", CAS_W * 16, CAS_L, 16,
-          "cascode fingers, 120 um like the switches it biases")
-    s.mos(320, 400, "pmos", "MPT", "ptop", "pcas", "vdd", "vdd", UNIT_W * p["ptop_fingers"], UNIT_L,
-          p["ptop_fingers"], "trim unit fingers, its triode drop sets the drain margin of the units")
-
-    # start-up
-    s.text(0, 600, "start-up")
-    s.mos(0, 700, "pmos", "MPS", "sense", "pcore", "vdd", "vdd", CORE_W * p["sense_fingers"], UNIT_L,
-          p["sense_fingers"], "about 3.5 uA once running")
-    s.mos(160, 700, "nmos", "MNL1", "sense", "vdd", "leak", "vss", 0.15, 20, 1,
-          "leaker, under 0.3 uA at every corner")
-    s.mos(320, 700, "nmos", "MNL2", "leak", "vdd", "vss", "vss", 0.15, 20, 1, "second half of the leaker")
-    s.mos(480, 700, "pmos", "MPI", "start", "sense", "vdd", "vdd", 0.5, 0.13, 1,
-          "minimum inverter, it only drives the start-up gates")
-    s.mos(640, 700, "nmos", "MNI", "start", "sense", "vss", "vss", 0.3, 0.13, 1)
-    s.mos(800, 700, "nmos", "MNS", "pcore", "start", "n1", "vss", 1, 0.13, 1, "kicks the core out of zero")
-    s.mos(960, 700, "nmos", "MNSP", "pbias", "start", "vss", "vss", 4, 0.13, 2,
-          "holds pbias and pcas low until the core runs")
-    s.mos(1120, 700, "nmos", "MNSC", "pcas", "start", "vss", "vss", 1, 0.13, 1, "pcas follows pbias down")
-
-    # pbias boost
-    s.text(0, 900, "pbias boost")
-    s.text(0, 860, "one pair finger trips at 67 to 87 % of the copy, so the boost is off in operation")
-    s.mos(0, 1000, "pmos", "MPBS", "boost_sense", "pbias", "vdd", "vdd", CORE_W * p["boost_fingers"], UNIT_L,
-          p["boost_fingers"], "core fingers against one pair finger below")
-    s.mos(160, 1000, "nmos", "MNBS", "nb", "n1", "vss", "vss", unit_w, p["pair_l"], 1, "one pair finger")
-    s.mos(960, 1000, "nmos", "MCB", "boost_sense", "vc", "nb", "vss", unit_w, p["cascode_l"], 1,
-          "one cascode finger, as on the driver")
-    s.mos(320, 1000, "pmos", "MPBI", "boost", "boost_sense", "vdd", "vdd", 0.5, 0.13, 1, "minimum inverter")
-    s.mos(480, 1000, "nmos", "MNBI", "boost", "boost_sense", "vss", "vss", 0.3, 0.13, 1)
-    s.mos(640, 1000, "nmos", "MNBP", "pbias", "boost", "vss", "vss", 2, 0.13, 1,
-          "pulls the unit gates down while the copy is short")
-    s.mos(800, 1000, "nmos", "MNBC", "pcas", "boost", "vss", "vss", 0.5, 0.13, 1, "pcas follows pbias down")
-    return s
 
 
 def trim_mirror(p):
@@ -222,5 +133,4 @@ def trim_mirror(p):
 
 
 if __name__ == "__main__":
-    bias_core(P).write(OUT + "/bias_core.sch", "xschem/bias_cells.py")
     trim_mirror(P).write(OUT + "/trim_mirror.sch", "xschem/bias_cells.py")

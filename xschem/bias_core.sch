@@ -4,255 +4,389 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -1000 0 0 {name=p1 lab=vdd}
-C {lab_pin.sym} -400 -1000 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {iopin.sym} -400 -960 0 0 {name=p2 lab=vss}
-C {lab_pin.sym} -400 -960 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {opin.sym} -400 -920 0 0 {name=p3 lab=pbias}
-C {lab_pin.sym} -400 -920 0 0 {name=l3 sig_type=std_logic lab=pbias}
-C {opin.sym} -400 -880 0 0 {name=p4 lab=pcas}
-C {lab_pin.sym} -400 -880 0 0 {name=l4 sig_type=std_logic lab=pcas}
-T {beta multiplier} 0 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPM l=8u w=5.1u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X
+T {about 3.5 uA once running} -530 -630 0 0 0.2 0.2 {}
+T {leaker, under 0.3 uA at
+every corner} -570 -35 0 0 0.2 0.2 {}
+T {second half of the leaker} -570 205 0 0 0.2 0.2 {}
+T {minimum inverter, it only
+drives the start-up gates} -310 -630 0 0 0.2 0.2 {}
+T {pull-down of the inverter} -310 205 0 0 0.2 0.2 {}
+T {kicks the core out of zero} -130 -35 0 0 0.2 0.2 {}
+T {34 narrow fingers at L = 8
+um keep the core current
+in strong inversion} 70 -630 0 0 0.2 0.2 {}
+T {diode of the mirror, equal
+to MPM} 270 -630 0 0 0.2 0.2 {}
+T {weak inversion, gm/Id near
+28} 70 205 0 0 0.2 0.2 {}
+T {K = 8} 270 -35 0 0 0.2 0.2 {}
+T {11.9 kohm sets the
+current n UT ln(K) / R,
+the knob that centres
+the trim} 280 210 0 0 0.2 0.2 {}
+T {a few core fingers, enough
+to hold vc} 470 -630 0 0 0.2 0.2 {}
+T {4 x the cascode finger, so
+the driver drains sit just
+under n1} 470 -35 0 0 0.2 0.2 {}
+T {one pair finger} 470 205 0 0 0.2 0.2 {}
+T {trim unit fingers at the
+driver ratio, so pbias
+sets the unit current} 670 -630 0 0 0.2 0.2 {}
+T {keeps the driver drain
+near n1, otherwise DIBL
+makes the copies follow
+vdd} 670 -35 0 0 0.2 0.2 {}
+T {20 x the core, so about
+400 pF of unit gates
+settle in a few us} 670 205 0 0 0.2 0.2 {}
+T {trim unit fingers, the
+triode drop sets the drain
+margin of the units} 870 -630 0 0 0.2 0.2 {}
+T {cascode fingers, 120 um
+like the switches it
+biases} 980 -400 0 0 0.2 0.2 {}
+T {cascode of MNC, shaped
+like the driver} 870 -35 0 0 0.2 0.2 {}
+T {12 x the core, because
+each steering switch that
+turns on dumps its gate
+charge into pcas, which
+must settle in about 100
+ns} 870 205 0 0 0.2 0.2 {}
+T {core fingers against one
+pair finger below} 1220 -630 0 0 0.2 0.2 {}
+T {one cascode finger,
+as on the driver} 1220 -35 0 0 0.2 0.2 {}
+T {one pair finger} 1220 205 0 0 0.2 0.2 {}
+T {minimum inverter} 1420 -630 0 0 0.2 0.2 {}
+T {pull-down of the inverter} 1420 205 0 0 0.2 0.2 {}
+T {holds pbias and pcas low
+until the core runs} 1630 205 0 0 0.2 0.2 {}
+T {pulls the unit gates down
+while the copy is short} 1870 205 0 0 0.2 0.2 {}
+T {pcas follows pbias down} 2110 205 0 0 0.2 0.2 {}
+T {pcas follows pbias down} 2350 205 0 0 0.2 0.2 {}
+T {start-up} -700 -790 0 0 0.3 0.3 {}
+T {beta multiplier} 0 -790 0 0 0.3 0.3 {}
+T {driver cascode gate} 400 -790 0 0 0.3 0.3 {}
+T {pbias driver} 600 -790 0 0 0.3 0.3 {}
+T {cascode bias} 800 -790 0 0 0.3 0.3 {}
+T {pbias boost} 1150 -790 0 0 0.3 0.3 {}
+T {output pull-downs} 1540 -790 0 0 0.3 0.3 {}
+T {vc follows pcore, so it adds no loop
+with a second zero-current state} 400 -760 0 0 0.2 0.2 {}
+T {MNK has no cascode, because with one
+the operating point did not converge} 0 -760 0 0 0.2 0.2 {}
+T {one pair finger trips at 67 to 87 %
+of the copy, so the boost is off in
+operation} 1150 -760 0 0 0.2 0.2 {}
+N -580 -480 -580 -510 {}
+N -580 -510 -580 -660 {}
+N -580 160 -580 190 {}
+N -580 190 -580 340 {}
+N -540 -480 -520 -480 {}
+N -520 -480 -520 -240 {}
+N -580 -450 -580 -300 {}
+N -580 -300 -580 -110 {}
+N -580 -50 -580 130 {}
+N -620 -80 -680 -80 {}
+N -620 160 -680 160 {}
+N -680 160 -680 -80 {}
+N -680 -80 -680 -660 {}
+N -580 -80 -500 -80 {}
+N -320 -480 -320 -510 {}
+N -320 -510 -320 -660 {}
+N -320 160 -320 190 {}
+N -320 190 -320 340 {}
+N -580 -300 -380 -300 {}
+N -360 -480 -380 -480 {}
+N -380 -480 -380 -300 {}
+N -380 -300 -380 160 {}
+N -380 160 -360 160 {}
+N -320 -450 -320 -80 {}
+N -320 -80 -320 130 {}
+N -320 -80 -180 -80 {}
+N -140 -110 -140 -240 {}
+N -140 -50 -140 40 {}
+N -140 -80 -60 -80 {}
+N 60 -480 60 -510 {}
+N 60 -510 60 -660 {}
+N 260 -480 260 -510 {}
+N 260 -510 260 -660 {}
+N 60 160 60 190 {}
+N 60 190 60 340 {}
+N 60 -450 60 40 {}
+N 60 40 60 130 {}
+N 20 160 0 160 {}
+N 0 160 0 40 {}
+N 20 -480 0 -480 {}
+N 0 -480 0 -240 {}
+N 220 -480 200 -480 {}
+N 200 -480 200 -240 {}
+N 260 -450 260 -240 {}
+N 260 -240 260 -110 {}
+N 220 -80 200 -80 {}
+N 200 -80 200 40 {}
+N 260 -50 260 130 {}
+N 260 190 260 340 {}
+N 260 -80 340 -80 {}
+N 460 -480 460 -510 {}
+N 460 -510 460 -660 {}
+N 460 160 460 190 {}
+N 460 190 460 340 {}
+N 420 -480 380 -480 {}
+N 380 -480 380 -240 {}
+N 460 -450 460 -150 {}
+N 460 -150 460 -110 {}
+N 420 -80 400 -80 {}
+N 400 -80 400 -150 {}
+N 400 -150 460 -150 {}
+N 460 -50 460 100 {}
+N 460 100 460 130 {}
+N 420 160 400 160 {}
+N 400 160 400 100 {}
+N 400 100 460 100 {}
+N 460 -80 540 -80 {}
+N 660 -480 660 -510 {}
+N 660 -510 660 -660 {}
+N 660 160 660 190 {}
+N 660 190 660 340 {}
+N 620 -480 600 -480 {}
+N 600 -480 600 -400 {}
+N 600 -400 660 -400 {}
+N 660 -450 660 -400 {}
+N 660 -400 660 -220 {}
+N 660 -220 660 -110 {}
+N 620 -80 600 -80 {}
+N 600 -80 600 -150 {}
+N 660 -50 660 130 {}
+N 620 160 600 160 {}
+N 600 160 600 40 {}
+N 660 -80 740 -80 {}
+N 860 -480 860 -510 {}
+N 860 -510 860 -660 {}
+N 860 160 860 190 {}
+N 860 190 860 340 {}
+N 860 -450 860 -370 {}
+N 820 -480 800 -480 {}
+N 800 -480 800 -340 {}
+N 800 -340 800 -270 {}
+N 820 -340 800 -340 {}
+N 860 -310 860 -270 {}
+N 860 -270 860 -110 {}
+N 800 -270 860 -270 {}
+N 820 -80 780 -80 {}
+N 780 -80 780 -150 {}
+N 860 -50 860 130 {}
+N 820 160 800 160 {}
+N 800 160 800 40 {}
+N 860 -340 940 -340 {}
+N 860 -80 940 -80 {}
+N 1210 -480 1210 -510 {}
+N 1210 -510 1210 -660 {}
+N 1210 160 1210 190 {}
+N 1210 190 1210 340 {}
+N 1170 -480 1150 -480 {}
+N 1150 -480 1150 -220 {}
+N 1210 -450 1210 -170 {}
+N 1210 -170 1210 -110 {}
+N 1170 -80 1130 -80 {}
+N 1130 -80 1130 -150 {}
+N 1210 -50 1210 130 {}
+N 1170 160 1150 160 {}
+N 1150 160 1150 40 {}
+N 1210 -80 1290 -80 {}
+N 1410 -480 1410 -510 {}
+N 1410 -510 1410 -660 {}
+N 1410 160 1410 190 {}
+N 1410 190 1410 340 {}
+N 1210 -170 1350 -170 {}
+N 1370 -480 1350 -480 {}
+N 1350 -480 1350 -170 {}
+N 1350 -170 1350 160 {}
+N 1350 160 1370 160 {}
+N 1410 -450 1410 60 {}
+N 1410 60 1410 130 {}
+N 1410 60 1800 60 {}
+N 1800 60 2280 60 {}
+N 1820 160 1800 160 {}
+N 1800 160 1800 60 {}
+N 2300 160 2280 160 {}
+N 2280 160 2280 60 {}
+N 1620 160 1620 190 {}
+N 1620 190 1620 340 {}
+N 1860 160 1860 190 {}
+N 1860 190 1860 340 {}
+N 2100 160 2100 190 {}
+N 2100 190 2100 340 {}
+N 2340 160 2340 190 {}
+N 2340 190 2340 340 {}
+N 1580 160 1540 160 {}
+N 2060 160 2020 160 {}
+N 1620 130 1620 -220 {}
+N 1860 130 1860 -220 {}
+N 2100 130 2100 -270 {}
+N 2340 130 2340 -270 {}
+N -820 -660 -680 -660 {}
+N -680 -660 -580 -660 {}
+N -580 -660 -320 -660 {}
+N -320 -660 60 -660 {}
+N 60 -660 260 -660 {}
+N 260 -660 460 -660 {}
+N 460 -660 660 -660 {}
+N 660 -660 860 -660 {}
+N 860 -660 1210 -660 {}
+N 1210 -660 1410 -660 {}
+N -820 340 -580 340 {}
+N -580 340 -320 340 {}
+N -320 340 60 340 {}
+N 60 340 260 340 {}
+N 260 340 460 340 {}
+N 460 340 660 340 {}
+N 660 340 860 340 {}
+N 860 340 1210 340 {}
+N 1210 340 1410 340 {}
+N 1410 340 1620 340 {}
+N 1620 340 1860 340 {}
+N 1860 340 2100 340 {}
+N 2100 340 2340 340 {}
+N -520 -240 -140 -240 {}
+N -140 -240 0 -240 {}
+N 0 -240 200 -240 {}
+N 200 -240 260 -240 {}
+N 260 -240 380 -240 {}
+N 660 -220 1150 -220 {}
+N 1150 -220 1620 -220 {}
+N 1620 -220 1860 -220 {}
+N 1860 -220 2520 -220 {}
+N 860 -270 2100 -270 {}
+N 2100 -270 2340 -270 {}
+N 2340 -270 2520 -270 {}
+N 460 -150 600 -150 {}
+N 600 -150 780 -150 {}
+N 780 -150 1130 -150 {}
+N -140 40 0 40 {}
+N 0 40 60 40 {}
+N 60 40 200 40 {}
+N 200 40 600 40 {}
+N 600 40 800 40 {}
+N 800 40 1150 40 {}
+C {iopin.sym} -820 -660 2 0 {name=p1 lab=vdd}
+C {iopin.sym} -820 340 2 0 {name=p2 lab=vss}
+C {opin.sym} 2520 -220 0 0 {name=p3 lab=pbias}
+C {opin.sym} 2520 -270 0 0 {name=p4 lab=pcas}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -480 0 0 {name=MPM l=8u w=5.1u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.014p ad=0.969p ps=18.92u pd=18.02u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 -170 0 0 {name=l5 sig_type=std_logic lab=n1}
-C {lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=pcore}
-C {lab_pin.sym} 20 -230 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {34 narrow fingers, long so the core current sits in strong inversion} 40 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=MPD l=8u w=5.1u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -480 0 0 {name=MPD l=8u w=5.1u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.014p ad=0.969p ps=18.92u pd=18.02u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 180 -170 0 0 {name=l9 sig_type=std_logic lab=pcore}
-C {lab_pin.sym} 140 -200 0 0 {name=l10 sig_type=std_logic lab=pcore}
-C {lab_pin.sym} 180 -230 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {the mirror's diode, equal to MPM} 200 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=MND l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 160 0 0 {name=MND l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 -230 0 0 {name=l13 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 300 -200 0 0 {name=l14 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 340 -170 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 -200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {weak inversion, gm/Id near 28} 360 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -200 0 0 {name=MNK l=2u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -80 0 0 {name=MNK l=2u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
 as=62.3p ad=60.8p ps=354.92u pd=344.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 500 -230 0 0 {name=l17 sig_type=std_logic lab=pcore}
-C {lab_pin.sym} 460 -200 0 0 {name=l18 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 500 -170 0 0 {name=l19 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 500 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {K = 8} 520 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 -200 0 0 {name=Rcore w=1e-6 l=45.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 -230 0 0 {name=l21 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 640 -170 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {11.9 kohm sets n UT ln K / R, the knob that centres the trim} 660 -160 0 0 0.2 0.2 {}
-T {pbias driver} 0 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNP l=2u w=800u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/rppd.sym} 260 160 0 0 {name=Rcore w=1e-6 l=45.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=11.9k}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 160 0 0 {name=MNP l=2u w=800u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X
 as=153.5p ad=152p ps=871.4u pd=860.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 70 0 0 {name=l23 sig_type=std_logic lab=np}
-C {lab_pin.sym} -20 100 0 0 {name=l24 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 20 130 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {20 x the core, so the unit gates of about 400 pF settle in a few us} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 100 0 0 {name=MCP l=0.5u w=800u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -80 0 0 {name=MCP l=0.5u w=800u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X
 as=153.5p ad=152p ps=871.4u pd=860.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 180 70 0 0 {name=l27 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 140 100 0 0 {name=l28 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 180 130 0 0 {name=l29 sig_type=std_logic lab=np}
-C {lab_pin.sym} 180 100 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {holds the driver drain near n1, or its drain-induced barrier lowering makes the copies follow vdd} 200 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 100 0 0 {name=MPP l=8u w=101.25u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -480 0 0 {name=MPP l=8u w=101.25u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X
 as=19.8p ad=19.8p ps=115.56u pd=115.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 130 0 0 {name=l31 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 300 100 0 0 {name=l32 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 340 70 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 100 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {trim unit fingers at the driver's ratio, so pbias sets the unit current} 360 140 0 0 0.2 0.2 {}
-T {driver cascode gate} 0 180 0 0 0.2 0.2 {}
-T {vc follows pcore so that it adds no loop of its own, which would have a second zero state} 0 160 0 0 0.2 0.2 {}
-T {the pair stays uncascoded: a cascode on MNK made the operating point fail to converge} 0 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPV l=8u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -480 0 0 {name=MPV l=8u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 250 0 0 {name=l35 sig_type=std_logic lab=vc}
-C {lab_pin.sym} -20 220 0 0 {name=l36 sig_type=std_logic lab=pcore}
-C {lab_pin.sym} 20 190 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 220 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {a few core fingers, enough to hold vc} 40 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 220 0 0 {name=MNV2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -80 0 0 {name=MNV2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 180 190 0 0 {name=l39 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 140 220 0 0 {name=l40 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 180 250 0 0 {name=l41 sig_type=std_logic lab=nv}
-C {lab_pin.sym} 180 220 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {4 x the cascode finger, so the driver drains sit just under n1} 200 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 220 0 0 {name=MNV1 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 160 0 0 {name=MNV1 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 190 0 0 {name=l43 sig_type=std_logic lab=nv}
-C {lab_pin.sym} 300 220 0 0 {name=l44 sig_type=std_logic lab=nv}
-C {lab_pin.sym} 340 250 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 220 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {one pair finger} 360 260 0 0 0.2 0.2 {}
-T {cascode bias} 0 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNC l=2u w=480u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 160 0 0 {name=MNC l=2u w=480u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X
 as=92.7p ad=91.2p ps=527.08u pd=516.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 370 0 0 {name=l47 sig_type=std_logic lab=nc}
-C {lab_pin.sym} -20 400 0 0 {name=l48 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 20 430 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 400 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {12 x the core: every steering switch that turns on dumps its gate charge into pcas, which must settle in about 100 ns} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=MCC l=0.5u w=480u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -80 0 0 {name=MCC l=0.5u w=480u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X
 as=92.7p ad=91.2p ps=527.08u pd=516.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 500 370 0 0 {name=l51 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 460 400 0 0 {name=l52 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 500 430 0 0 {name=l53 sig_type=std_logic lab=nc}
-C {lab_pin.sym} 500 400 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {cascode of MNC, same shape as the driver's} 520 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=MPC l=0.3u w=120u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -340 0 0 {name=MPC l=0.3u w=120u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 as=25.05p ad=22.8p ps=141.68u pd=126.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 180 430 0 0 {name=l55 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 140 400 0 0 {name=l56 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 180 370 0 0 {name=l57 sig_type=std_logic lab=ptop}
-C {lab_pin.sym} 180 400 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {cascode fingers, 120 um like the switches it biases} 200 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MPT l=8u w=75u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -480 0 0 {name=MPT l=8u w=75u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 as=15.375p ad=14.25p ps=90.7u pd=82.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 430 0 0 {name=l59 sig_type=std_logic lab=ptop}
-C {lab_pin.sym} 300 400 0 0 {name=l60 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 340 370 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 400 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {trim unit fingers, its triode drop sets the drain margin of the units} 360 440 0 0 0.2 0.2 {}
-T {start-up} 0 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPS l=8u w=3.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -480 0 1 {name=MPS l=8u w=3.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.729p ad=0.684p ps=13.62u pd=12.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 730 0 0 {name=l63 sig_type=std_logic lab=sense}
-C {lab_pin.sym} -20 700 0 0 {name=l64 sig_type=std_logic lab=pcore}
-C {lab_pin.sym} 20 670 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 700 0 0 {name=l66 sig_type=std_logic lab=vdd}
-T {about 3.5 uA once running} 40 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 700 0 0 {name=MNL1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -80 0 0 {name=MNL1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 180 670 0 0 {name=l67 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 140 700 0 0 {name=l68 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 730 0 0 {name=l69 sig_type=std_logic lab=leak}
-C {lab_pin.sym} 180 700 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {leaker, under 0.3 uA at every corner} 200 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 700 0 0 {name=MNL2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 160 0 0 {name=MNL2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 670 0 0 {name=l71 sig_type=std_logic lab=leak}
-C {lab_pin.sym} 300 700 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 730 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 700 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {second half of the leaker} 360 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 700 0 0 {name=MPI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -480 0 0 {name=MPI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 500 730 0 0 {name=l75 sig_type=std_logic lab=start}
-C {lab_pin.sym} 460 700 0 0 {name=l76 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 500 670 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 700 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {minimum inverter, it only drives the start-up gates} 520 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 700 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 160 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 670 0 0 {name=l79 sig_type=std_logic lab=start}
-C {lab_pin.sym} 620 700 0 0 {name=l80 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 660 730 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 700 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -80 0 0 {name=MNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 670 0 0 {name=l83 sig_type=std_logic lab=pcore}
-C {lab_pin.sym} 780 700 0 0 {name=l84 sig_type=std_logic lab=start}
-C {lab_pin.sym} 820 730 0 0 {name=l85 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 820 700 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {kicks the core out of zero} 840 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 700 0 0 {name=MNSP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 160 0 0 {name=MNSP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 670 0 0 {name=l87 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 940 700 0 0 {name=l88 sig_type=std_logic lab=start}
-C {lab_pin.sym} 980 730 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 700 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {holds pbias and pcas low until the core runs} 1000 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 700 0 0 {name=MNSC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 160 0 0 {name=MNSC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1140 670 0 0 {name=l91 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1100 700 0 0 {name=l92 sig_type=std_logic lab=start}
-C {lab_pin.sym} 1140 730 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 700 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {pcas follows pbias down} 1160 740 0 0 0.2 0.2 {}
-T {pbias boost} 0 900 0 0 0.2 0.2 {}
-T {one pair finger trips at 67 to 87 % of the copy, so the boost is off in operation} 0 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPBS l=8u w=0.9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1190 -480 0 0 {name=MPBS l=8u w=0.9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.216p ad=0.171p ps=4.08u pd=3.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1030 0 0 {name=l95 sig_type=std_logic lab=boost_sense}
-C {lab_pin.sym} -20 1000 0 0 {name=l96 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 20 970 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1000 0 0 {name=l98 sig_type=std_logic lab=vdd}
-T {core fingers against one pair finger below} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 1000 0 0 {name=MNBS l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1190 160 0 0 {name=MNBS l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 180 970 0 0 {name=l99 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 140 1000 0 0 {name=l100 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 180 1030 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 1000 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {one pair finger} 200 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1000 0 0 {name=MCB l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1190 -80 0 0 {name=MCB l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 970 0 0 {name=l103 sig_type=std_logic lab=boost_sense}
-C {lab_pin.sym} 940 1000 0 0 {name=l104 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 980 1030 0 0 {name=l105 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 980 1000 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {one cascode finger, as on the driver} 1000 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1000 0 0 {name=MPBI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1390 -480 0 0 {name=MPBI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 340 1030 0 0 {name=l107 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 300 1000 0 0 {name=l108 sig_type=std_logic lab=boost_sense}
-C {lab_pin.sym} 340 970 0 0 {name=l109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 1000 0 0 {name=l110 sig_type=std_logic lab=vdd}
-T {minimum inverter} 360 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1000 0 0 {name=MNBI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1390 160 0 0 {name=MNBI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 500 970 0 0 {name=l111 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 460 1000 0 0 {name=l112 sig_type=std_logic lab=boost_sense}
-C {lab_pin.sym} 500 1030 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 1000 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MNBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 160 0 0 {name=MNBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 660 970 0 0 {name=l115 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 620 1000 0 0 {name=l116 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 660 1030 0 0 {name=l117 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 1000 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {pulls the unit gates down while the copy is short} 680 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MNBC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 160 0 0 {name=MNBC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 970 0 0 {name=l119 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 780 1000 0 0 {name=l120 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 820 1030 0 0 {name=l121 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 1000 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {pcas follows pbias down} 840 1040 0 0 0.2 0.2 {}
-T {generated by xschem/bias_cells.py: edit the device lists there, not this file} -400 -1000 0 0 0.2 0.2 {}
+C {lab_pin.sym} -500 -80 2 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -460 -300 0 0 {name=l6 sig_type=std_logic lab=sense}
+C {lab_pin.sym} -580 60 2 0 {name=l7 sig_type=std_logic lab=leak}
+C {lab_pin.sym} -320 0 2 0 {name=l8 sig_type=std_logic lab=start}
+C {lab_pin.sym} -60 -80 2 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -80 2 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 120 -240 0 0 {name=l11 sig_type=std_logic lab=pcore}
+C {lab_wire.sym} -40 40 0 0 {name=l12 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 260 100 2 0 {name=l13 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 540 -80 2 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 520 -150 0 0 {name=l15 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 460 70 2 0 {name=l16 sig_type=std_logic lab=nv}
+C {lab_pin.sym} 740 -80 2 0 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 100 2 0 {name=l18 sig_type=std_logic lab=np}
+C {lab_pin.sym} 940 -340 2 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 -80 2 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 -410 2 0 {name=l21 sig_type=std_logic lab=ptop}
+C {lab_pin.sym} 860 100 2 0 {name=l22 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1290 -80 2 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1340 -170 0 0 {name=l24 sig_type=std_logic lab=boost_sense}
+C {lab_pin.sym} 1210 100 2 0 {name=l25 sig_type=std_logic lab=nb}
+C {lab_wire.sym} 1490 60 0 0 {name=l26 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1540 160 0 0 {name=l27 sig_type=std_logic lab=start}
+C {lab_pin.sym} 2020 160 0 0 {name=l28 sig_type=std_logic lab=start}
+C {lab_wire.sym} 760 -220 0 0 {name=l29 sig_type=std_logic lab=pbias}
+C {lab_wire.sym} 970 -270 0 0 {name=l30 sig_type=std_logic lab=pcas}

@@ -4,358 +4,605 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
-C {lab_pin.sym} -400 -800 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {iopin.sym} -400 -760 0 0 {name=p2 lab=vss}
-C {lab_pin.sym} -400 -760 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {ipin.sym} -400 -720 0 0 {name=p3 lab=rf_in}
-C {lab_pin.sym} -400 -720 0 0 {name=l3 sig_type=std_logic lab=rf_in}
-C {opin.sym} -400 -680 0 0 {name=p4 lab=lg_in}
-C {lab_pin.sym} -400 -680 0 0 {name=l4 sig_type=std_logic lab=lg_in}
-C {iopin.sym} -400 -640 0 0 {name=p5 lab=g1}
-C {lab_pin.sym} -400 -640 0 0 {name=l5 sig_type=std_logic lab=g1}
-C {iopin.sym} -400 -600 0 0 {name=p6 lab=s1}
-C {lab_pin.sym} -400 -600 0 0 {name=l6 sig_type=std_logic lab=s1}
-C {iopin.sym} -400 -560 0 0 {name=p7 lab=d1}
-C {lab_pin.sym} -400 -560 0 0 {name=l7 sig_type=std_logic lab=d1}
-C {opin.sym} -400 -520 0 0 {name=p8 lab=out}
-C {lab_pin.sym} -400 -520 0 0 {name=l8 sig_type=std_logic lab=out}
-C {ipin.sym} -400 -480 0 0 {name=p9 lab=ilna1}
-C {lab_pin.sym} -400 -480 0 0 {name=l9 sig_type=std_logic lab=ilna1}
-C {ipin.sym} -400 -440 0 0 {name=p10 lab=ilna2}
-C {lab_pin.sym} -400 -440 0 0 {name=l10 sig_type=std_logic lab=ilna2}
-C {ipin.sym} -400 -400 0 0 {name=p11 lab=icas}
-C {lab_pin.sym} -400 -400 0 0 {name=l11 sig_type=std_logic lab=icas}
-T {input dc block} 0 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -800 0 0 {name=Cin model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -830 0 0 {name=l12 sig_type=std_logic lab=rf_in}
-C {lab_pin.sym} 0 -770 0 0 {name=l13 sig_type=std_logic lab=lg_in}
-T {5 pF, its 13 ohm is absorbed by Lg} 20 -760 0 0 0.2 0.2 {}
-T {stage 1} 300 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -500 0 0 {name=M1A l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+T {input dc block} -600 -560 0 0 0.3 0.3 {}
+T {5 pF, its 13 ohm is
+absorbed by Lg} -320 -425 0 0 0.2 0.2 {}
+T {Lg is off chip, from lg_in to g1} -430 -330 0 0 0.2 0.2 {}
+T {stage 1} 160 -490 0 0 0.3 0.3 {}
+T {M1A to M1H, 8 x 17.5/0.35 with ng 7, gm near
+20 mS at 2 mA for the match} 160 -445 0 0 0.2 0.2 {}
+T {0.25 pF brings the input to 0.55 pF,
+so Ls = 1.4 nH gives 50 ohm} -80 -125 0 0 0.2 0.2 {}
+T {100/0.13, drain-node pole far above 2.44 GHz} 1240 -395 0 0 0.2 0.2 {}
+T {tank 1} 580 -820 0 0 0.3 0.3 {}
+T {tunes L_d1 = 4 nH to 2.44
+GHz with the device and
+wiring load} 715 -600 0 0 0.2 0.2 {}
+T {444 ohm, loaded Q 4.6 at tt
+and at most 4.9 at the
+corners} 1065 -600 0 0 0.2 0.2 {}
+T {stage-1 bias diode} 200 330 0 0 0.3 0.3 {}
+T {MD1A to MD1H, a 1:1 copy of M1} 200 375 0 0 0.2 0.2 {}
+T {160/0.13, wider than M2 because it runs at 0.2
+V Vds, so the diode drain matches M1} 1240 -5 0 0 0.2 0.2 {}
+T {20 kohm gate feed, 0.5
+% of the output noise} -420 -100 0 0 0.2 0.2 {}
+T {2.4 pF bias node
+decoupling} -80 345 0 0 0.2 0.2 {}
+T {2.15 ohm ballast, equal
+to the dc resistance of
+Ls} 1235 410 0 0 0.2 0.2 {}
+T {cascode bias} 1400 -820 0 0 0.3 0.3 {}
+T {20/0.5, low saturation
+voltage under vcas at
+1.08 V} 1380 -740 0 0 0.2 0.2 {}
+T {equal to MCP} 1945 -700 0 0 0.2 0.2 {}
+T {MCI is 1.4/0.35 and holds icas
+near the ilna1 level} 1250 180 0 0 0.2 0.2 {}
+T {equal to MCI} 1610 450 0 0 0.2 0.2 {}
+T {M2 at a third of its
+current density} 1940 250 0 0 0.2 0.2 {}
+T {M1 at a third of its
+current density, so vcas
+sits about 0.15 V under
+Vgs1 + Vgs2} 1940 400 0 0 0.2 0.2 {}
+T {2.4 pF cascode
+gate decoupling} 2195 235 0 0 0.2 0.2 {}
+T {stage 2} 2540 -490 0 0 0.3 0.3 {}
+T {0.73 pF interstage dc block,
+about 8 x the M3 gate} 2030 -425 0 0 0.2 0.2 {}
+T {80/0.13 cascode, same density as M3} 2560 -375 0 0 0.2 0.2 {}
+T {M3A to M3H, 8 x 10/0.13 with ng 2, 8:1 with
+MD3, about 2.0 mA} 2540 -445 0 0 0.2 0.2 {}
+T {stage-2 bias diode} 2460 440 0 0 0.3 0.3 {}
+T {one eighth of M4} 2430 90 0 0 0.2 0.2 {}
+T {one M3 instance, fed
+250 uA} 2470 215 0 0 0.2 0.2 {}
+T {20 kohm gate feed} 2615 -55 0 0 0.2 0.2 {}
+T {1.35 pF bias node
+decoupling} 2760 300 0 0 0.2 0.2 {}
+T {tank 2} 2780 -820 0 0 0.3 0.3 {}
+T {tunes L_d2 = 5 nH to 2.44
+GHz with the mixer gates} 2915 -600 0 0 0.2 0.2 {}
+T {330 ohm, loaded Q 4.5 at tt
+and at most 4.8 at the
+corners} 3265 -600 0 0 0.2 0.2 {}
+T {supply decoupling} 3600 -820 0 0 0.3 0.3 {}
+T {Cdec1 to Cdec4, 5.4 pF each, local return for both tanks} 3600 -560 0 0 0.2 0.2 {}
+N -700 -430 -450 -430 {}
+N -450 -370 -450 -340 {}
+N -450 -340 -700 -340 {}
+N 220 -230 220 -260 {}
+N 220 -170 220 -140 {}
+N 180 -200 160 -200 {}
+N 160 -200 160 -290 {}
+N 220 -200 250 -200 {}
+N 250 -200 250 -110 {}
+N 340 -230 340 -260 {}
+N 340 -170 340 -140 {}
+N 300 -200 280 -200 {}
+N 280 -200 280 -290 {}
+N 340 -200 370 -200 {}
+N 370 -200 370 -110 {}
+N 460 -230 460 -260 {}
+N 460 -170 460 -140 {}
+N 420 -200 400 -200 {}
+N 400 -200 400 -290 {}
+N 460 -200 490 -200 {}
+N 490 -200 490 -110 {}
+N 580 -230 580 -260 {}
+N 580 -170 580 -140 {}
+N 540 -200 520 -200 {}
+N 520 -200 520 -290 {}
+N 580 -200 610 -200 {}
+N 610 -200 610 -110 {}
+N 700 -230 700 -260 {}
+N 700 -170 700 -140 {}
+N 660 -200 640 -200 {}
+N 640 -200 640 -290 {}
+N 700 -200 730 -200 {}
+N 730 -200 730 -110 {}
+N 820 -230 820 -260 {}
+N 820 -170 820 -140 {}
+N 780 -200 760 -200 {}
+N 760 -200 760 -290 {}
+N 820 -200 850 -200 {}
+N 850 -200 850 -110 {}
+N 940 -230 940 -260 {}
+N 940 -170 940 -140 {}
+N 900 -200 880 -200 {}
+N 880 -200 880 -290 {}
+N 940 -200 970 -200 {}
+N 970 -200 970 -110 {}
+N 1060 -230 1060 -260 {}
+N 1060 -170 1060 -140 {}
+N 1020 -200 1000 -200 {}
+N 1000 -200 1000 -290 {}
+N 1060 -200 1090 -200 {}
+N 1090 -200 1090 -110 {}
+N 1180 -330 1180 -260 {}
+N 1180 -390 1180 -520 {}
+N 1180 -360 1100 -360 {}
+N 1090 -110 1120 -110 {}
+N 0 -290 0 -245 {}
+N 0 -185 0 -140 {}
+N 220 -260 340 -260 {}
+N 340 -260 460 -260 {}
+N 460 -260 580 -260 {}
+N 580 -260 700 -260 {}
+N 700 -260 820 -260 {}
+N 820 -260 940 -260 {}
+N 940 -260 1060 -260 {}
+N 1060 -260 1180 -260 {}
+N -700 -290 -100 -290 {}
+N -100 -290 0 -290 {}
+N 0 -290 160 -290 {}
+N 160 -290 280 -290 {}
+N 280 -290 400 -290 {}
+N 400 -290 520 -290 {}
+N 520 -290 640 -290 {}
+N 640 -290 760 -290 {}
+N 760 -290 880 -290 {}
+N 880 -290 1000 -290 {}
+N -700 -140 0 -140 {}
+N 0 -140 220 -140 {}
+N 220 -140 340 -140 {}
+N 340 -140 460 -140 {}
+N 460 -140 580 -140 {}
+N 580 -140 700 -140 {}
+N 700 -140 820 -140 {}
+N 820 -140 940 -140 {}
+N 940 -140 1060 -140 {}
+N 250 -110 370 -110 {}
+N 370 -110 490 -110 {}
+N 490 -110 610 -110 {}
+N 610 -110 730 -110 {}
+N 730 -110 850 -110 {}
+N 850 -110 970 -110 {}
+N 970 -110 1090 -110 {}
+N 1090 -110 1120 -110 {}
+N 700 -760 700 -670 {}
+N 700 -610 700 -520 {}
+N 1050 -760 1050 -670 {}
+N 1050 -610 1050 -520 {}
+N -700 -520 700 -520 {}
+N 700 -520 1050 -520 {}
+N 1050 -520 1180 -520 {}
+N 1180 -520 2260 -520 {}
+N 220 170 220 140 {}
+N 220 230 220 260 {}
+N 180 200 160 200 {}
+N 160 200 160 110 {}
+N 220 200 250 200 {}
+N 250 200 250 290 {}
+N 340 170 340 140 {}
+N 340 230 340 260 {}
+N 300 200 280 200 {}
+N 280 200 280 110 {}
+N 340 200 370 200 {}
+N 370 200 370 290 {}
+N 460 170 460 140 {}
+N 460 230 460 260 {}
+N 420 200 400 200 {}
+N 400 200 400 110 {}
+N 460 200 490 200 {}
+N 490 200 490 290 {}
+N 580 170 580 140 {}
+N 580 230 580 260 {}
+N 540 200 520 200 {}
+N 520 200 520 110 {}
+N 580 200 610 200 {}
+N 610 200 610 290 {}
+N 700 170 700 140 {}
+N 700 230 700 260 {}
+N 660 200 640 200 {}
+N 640 200 640 110 {}
+N 700 200 730 200 {}
+N 730 200 730 290 {}
+N 820 170 820 140 {}
+N 820 230 820 260 {}
+N 780 200 760 200 {}
+N 760 200 760 110 {}
+N 820 200 850 200 {}
+N 850 200 850 290 {}
+N 940 170 940 140 {}
+N 940 230 940 260 {}
+N 900 200 880 200 {}
+N 880 200 880 110 {}
+N 940 200 970 200 {}
+N 970 200 970 290 {}
+N 1060 170 1060 140 {}
+N 1060 230 1060 260 {}
+N 1020 200 1000 200 {}
+N 1000 200 1000 110 {}
+N 1060 200 1090 200 {}
+N 1090 200 1090 290 {}
+N 1180 70 1180 140 {}
+N 1180 10 1180 -20 {}
+N 1180 -20 -100 -20 {}
+N 1180 40 1100 40 {}
+N -100 -110 -100 -290 {}
+N -100 -50 -100 -20 {}
+N -100 -20 -100 60 {}
+N -100 60 -100 110 {}
+N -100 110 -100 270 {}
+N -700 60 -100 60 {}
+N -100 330 -100 520 {}
+N 1220 260 1220 330 {}
+N 1220 390 1220 520 {}
+N 220 140 340 140 {}
+N 340 140 460 140 {}
+N 460 140 580 140 {}
+N 580 140 700 140 {}
+N 700 140 820 140 {}
+N 820 140 940 140 {}
+N 940 140 1060 140 {}
+N 1060 140 1180 140 {}
+N -100 110 160 110 {}
+N 160 110 280 110 {}
+N 280 110 400 110 {}
+N 400 110 520 110 {}
+N 520 110 640 110 {}
+N 640 110 760 110 {}
+N 760 110 880 110 {}
+N 880 110 1000 110 {}
+N 220 260 340 260 {}
+N 340 260 460 260 {}
+N 460 260 580 260 {}
+N 580 260 700 260 {}
+N 700 260 820 260 {}
+N 820 260 940 260 {}
+N 940 260 1060 260 {}
+N 1060 260 1220 260 {}
+N 250 290 370 290 {}
+N 370 290 490 290 {}
+N 490 290 610 290 {}
+N 610 290 730 290 {}
+N 730 290 850 290 {}
+N 850 290 970 290 {}
+N 970 290 1090 290 {}
+N 1090 290 1120 290 {}
+N 1120 290 1120 520 {}
+N 1600 -660 1600 -690 {}
+N 1600 -690 1600 -760 {}
+N 1860 -660 1860 -690 {}
+N 1860 -690 1860 -760 {}
+N 1640 -660 1700 -660 {}
+N 1700 -660 1820 -660 {}
+N 1600 -630 1600 -600 {}
+N 1600 -600 1700 -600 {}
+N 1700 -600 1700 -660 {}
+N 1520 400 1540 400 {}
+N 1540 400 1560 400 {}
+N 1480 370 1480 340 {}
+N 1480 340 1540 340 {}
+N 1540 340 1540 400 {}
+N 1480 340 1480 300 {}
+N 1480 300 1420 300 {}
+N 1600 -600 1600 370 {}
+N 1480 400 1480 430 {}
+N 1480 430 1480 520 {}
+N 1600 400 1600 430 {}
+N 1600 430 1600 520 {}
+N 1900 280 1920 280 {}
+N 1920 280 1920 220 {}
+N 1920 220 1860 220 {}
+N 1900 430 1920 430 {}
+N 1920 430 1920 370 {}
+N 1920 370 1860 370 {}
+N 1860 310 1860 370 {}
+N 1860 370 1860 400 {}
+N 1860 430 1860 460 {}
+N 1860 460 1860 520 {}
+N 1860 280 1780 280 {}
+N 1860 -630 1860 -360 {}
+N 1860 -360 1860 40 {}
+N 1860 40 1860 140 {}
+N 1860 140 1860 220 {}
+N 1860 220 1860 250 {}
+N 1860 140 2180 140 {}
+N 2180 140 2180 170 {}
+N 2180 230 2180 520 {}
+N 1220 -360 1860 -360 {}
+N 1860 -360 2380 -360 {}
+N 1220 40 1860 40 {}
+N 1860 40 2380 40 {}
+N 2260 -520 2260 -490 {}
+N 2260 -430 2260 -110 {}
+N 2420 -330 2420 -260 {}
+N 2420 -390 2420 -520 {}
+N 2420 -360 2500 -360 {}
+N 2560 -230 2560 -260 {}
+N 2560 -170 2560 -140 {}
+N 2520 -200 2500 -200 {}
+N 2500 -200 2500 -110 {}
+N 2560 -200 2560 -170 {}
+N 2680 -230 2680 -260 {}
+N 2680 -170 2680 -140 {}
+N 2640 -200 2620 -200 {}
+N 2620 -200 2620 -110 {}
+N 2680 -200 2680 -170 {}
+N 2800 -230 2800 -260 {}
+N 2800 -170 2800 -140 {}
+N 2760 -200 2740 -200 {}
+N 2740 -200 2740 -110 {}
+N 2800 -200 2800 -170 {}
+N 2920 -230 2920 -260 {}
+N 2920 -170 2920 -140 {}
+N 2880 -200 2860 -200 {}
+N 2860 -200 2860 -110 {}
+N 2920 -200 2920 -170 {}
+N 3040 -230 3040 -260 {}
+N 3040 -170 3040 -140 {}
+N 3000 -200 2980 -200 {}
+N 2980 -200 2980 -110 {}
+N 3040 -200 3040 -170 {}
+N 3160 -230 3160 -260 {}
+N 3160 -170 3160 -140 {}
+N 3120 -200 3100 -200 {}
+N 3100 -200 3100 -110 {}
+N 3160 -200 3160 -170 {}
+N 3280 -230 3280 -260 {}
+N 3280 -170 3280 -140 {}
+N 3240 -200 3220 -200 {}
+N 3220 -200 3220 -110 {}
+N 3280 -200 3280 -170 {}
+N 3400 -230 3400 -260 {}
+N 3400 -170 3400 -140 {}
+N 3360 -200 3340 -200 {}
+N 3340 -200 3340 -110 {}
+N 3400 -200 3400 -170 {}
+N 2420 -260 2560 -260 {}
+N 2560 -260 2680 -260 {}
+N 2680 -260 2800 -260 {}
+N 2800 -260 2920 -260 {}
+N 2920 -260 3040 -260 {}
+N 3040 -260 3160 -260 {}
+N 3160 -260 3280 -260 {}
+N 3280 -260 3400 -260 {}
+N 2260 -110 2500 -110 {}
+N 2500 -110 2600 -110 {}
+N 2600 -110 2620 -110 {}
+N 2620 -110 2740 -110 {}
+N 2740 -110 2860 -110 {}
+N 2860 -110 2980 -110 {}
+N 2980 -110 3100 -110 {}
+N 3100 -110 3220 -110 {}
+N 3220 -110 3340 -110 {}
+N 2560 -140 2680 -140 {}
+N 2680 -140 2800 -140 {}
+N 2800 -140 2920 -140 {}
+N 2920 -140 3040 -140 {}
+N 3040 -140 3160 -140 {}
+N 3160 -140 3280 -140 {}
+N 3280 -140 3400 -140 {}
+N 3400 -140 3400 520 {}
+N 2420 10 2420 -20 {}
+N 2420 -20 2600 -20 {}
+N 2420 70 2420 170 {}
+N 2420 200 2420 230 {}
+N 2420 230 2420 520 {}
+N 2420 40 2500 40 {}
+N 2600 -90 2600 -110 {}
+N 2600 -30 2600 -20 {}
+N 2600 -20 2600 100 {}
+N 2600 100 2600 200 {}
+N 2600 200 2740 200 {}
+N 2460 200 2600 200 {}
+N 2600 100 2680 100 {}
+N 2740 200 2740 230 {}
+N 2740 290 2740 520 {}
+N 2900 -760 2900 -670 {}
+N 2900 -610 2900 -520 {}
+N 3250 -760 3250 -670 {}
+N 3250 -610 3250 -520 {}
+N 2420 -520 2900 -520 {}
+N 2900 -520 3250 -520 {}
+N 3250 -520 4600 -520 {}
+N 3600 -760 3600 -690 {}
+N 3600 -630 3600 -590 {}
+N 3840 -760 3840 -690 {}
+N 3840 -630 3840 -590 {}
+N 4080 -760 4080 -690 {}
+N 4080 -630 4080 -590 {}
+N 4320 -760 4320 -690 {}
+N 4320 -630 4320 -590 {}
+N 3600 -590 3840 -590 {}
+N 3840 -590 4080 -590 {}
+N 4080 -590 4320 -590 {}
+N 4320 -590 4400 -590 {}
+N -700 -760 700 -760 {}
+N 700 -760 1050 -760 {}
+N 1050 -760 1600 -760 {}
+N 1600 -760 1860 -760 {}
+N 1860 -760 2900 -760 {}
+N 2900 -760 3250 -760 {}
+N 3250 -760 3600 -760 {}
+N 3600 -760 3840 -760 {}
+N 3840 -760 4080 -760 {}
+N 4080 -760 4320 -760 {}
+N -700 520 -100 520 {}
+N -100 520 1120 520 {}
+N 1120 520 1220 520 {}
+N 1220 520 1480 520 {}
+N 1480 520 1600 520 {}
+N 1600 520 1860 520 {}
+N 1860 520 2180 520 {}
+N 2180 520 2420 520 {}
+N 2420 520 2740 520 {}
+N 2740 520 3400 520 {}
+C {iopin.sym} -700 -760 2 0 {name=p1 lab=vdd}
+C {iopin.sym} -700 520 2 0 {name=p2 lab=vss}
+C {ipin.sym} -700 -430 0 0 {name=p3 lab=rf_in}
+C {opin.sym} -700 -340 2 0 {name=p4 lab=lg_in}
+C {iopin.sym} -700 -290 2 0 {name=p5 lab=g1}
+C {iopin.sym} -700 -140 2 0 {name=p6 lab=s1}
+C {iopin.sym} -700 -520 2 0 {name=p7 lab=d1}
+C {opin.sym} 4600 -520 0 0 {name=p8 lab=out}
+C {ipin.sym} -700 60 0 0 {name=p9 lab=ilna1}
+C {ipin.sym} -700 160 0 0 {name=p10 lab=ilna2}
+C {ipin.sym} -700 220 0 0 {name=p11 lab=icas}
+C {sg13g2_pr/cap_cmim.sym} -450 -400 0 0 {name=Cin model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M1A l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 -530 0 0 {name=l14 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 280 -500 0 0 {name=l15 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 320 -470 0 0 {name=l16 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 320 -500 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {8 x 17.5/0.35, gm near 20 mS at 2 mA for the match} 340 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -500 0 0 {name=M1B l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=M1B l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 480 -530 0 0 {name=l18 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 440 -500 0 0 {name=l19 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 480 -470 0 0 {name=l20 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 480 -500 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -500 0 0 {name=M1C l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=M1C l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 640 -530 0 0 {name=l22 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 600 -500 0 0 {name=l23 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 640 -470 0 0 {name=l24 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 640 -500 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -500 0 0 {name=M1D l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -200 0 0 {name=M1D l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 800 -530 0 0 {name=l26 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 760 -500 0 0 {name=l27 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 800 -470 0 0 {name=l28 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 800 -500 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -500 0 0 {name=M1E l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -200 0 0 {name=M1E l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 960 -530 0 0 {name=l30 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 920 -500 0 0 {name=l31 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 960 -470 0 0 {name=l32 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 960 -500 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -500 0 0 {name=M1F l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=M1F l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -530 0 0 {name=l34 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1080 -500 0 0 {name=l35 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1120 -470 0 0 {name=l36 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1120 -500 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -500 0 0 {name=M1G l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -200 0 0 {name=M1G l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 -530 0 0 {name=l38 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1240 -500 0 0 {name=l39 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1280 -470 0 0 {name=l40 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1280 -500 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -500 0 0 {name=M1H l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=M1H l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1440 -530 0 0 {name=l42 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1400 -500 0 0 {name=l43 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1440 -470 0 0 {name=l44 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1440 -500 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2700 -100 0 0 {name=Cex model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2700 -130 0 0 {name=l46 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 2700 -70 0 0 {name=l47 sig_type=std_logic lab=s1}
-T {0.25 pF, brings the input to 0.55 pF so Ls = 1.4 nH gives 50 ohm} 2720 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -750 0 0 {name=M2 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 0 -215 0 0 {name=Cex model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -360 0 1 {name=M2 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 as=20.5p ad=19p ps=118.2u pd=107.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 -780 0 0 {name=l48 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 280 -750 0 0 {name=l49 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 320 -720 0 0 {name=l50 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 320 -750 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {100/0.13, drain-node pole far above 2.44 GHz} 340 -710 0 0 0.2 0.2 {}
-T {stage-1 bias diode} 300 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MD1A l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MD1A l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 -130 0 0 {name=l52 sig_type=std_logic lab=n1d}
-C {lab_pin.sym} 280 -100 0 0 {name=l53 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 320 -70 0 0 {name=l54 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 320 -100 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {1:1 copy of M1} 340 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -100 0 0 {name=MD1B l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MD1B l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 480 -130 0 0 {name=l56 sig_type=std_logic lab=n1d}
-C {lab_pin.sym} 440 -100 0 0 {name=l57 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 480 -70 0 0 {name=l58 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 480 -100 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 0 {name=MD1C l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 200 0 0 {name=MD1C l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 640 -130 0 0 {name=l60 sig_type=std_logic lab=n1d}
-C {lab_pin.sym} 600 -100 0 0 {name=l61 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 640 -70 0 0 {name=l62 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 640 -100 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -100 0 0 {name=MD1D l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=MD1D l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 800 -130 0 0 {name=l64 sig_type=std_logic lab=n1d}
-C {lab_pin.sym} 760 -100 0 0 {name=l65 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 800 -70 0 0 {name=l66 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 800 -100 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -100 0 0 {name=MD1E l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 200 0 0 {name=MD1E l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 960 -130 0 0 {name=l68 sig_type=std_logic lab=n1d}
-C {lab_pin.sym} 920 -100 0 0 {name=l69 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 960 -70 0 0 {name=l70 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 960 -100 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MD1F l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MD1F l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -130 0 0 {name=l72 sig_type=std_logic lab=n1d}
-C {lab_pin.sym} 1080 -100 0 0 {name=l73 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 1120 -70 0 0 {name=l74 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 1120 -100 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -100 0 0 {name=MD1G l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 200 0 0 {name=MD1G l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 -130 0 0 {name=l76 sig_type=std_logic lab=n1d}
-C {lab_pin.sym} 1240 -100 0 0 {name=l77 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 1280 -70 0 0 {name=l78 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 1280 -100 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -100 0 0 {name=MD1H l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MD1H l=0.35u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1440 -130 0 0 {name=l80 sig_type=std_logic lab=n1d}
-C {lab_pin.sym} 1400 -100 0 0 {name=l81 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 1440 -70 0 0 {name=l82 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 1440 -100 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MD2 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 1 {name=MD2 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
 as=31.9p ad=30.4p ps=182.76u pd=172.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 -230 0 0 {name=l84 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 280 -200 0 0 {name=l85 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 320 -170 0 0 {name=l86 sig_type=std_logic lab=n1d}
-C {lab_pin.sym} 320 -200 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {160/0.13, wider than M2 because it runs at 0.2 V Vds, so the diode drain matches M1} 340 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1700 -100 0 0 {name=Rbal w=20e-6 l=4.84667e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 -130 0 0 {name=l88 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 1700 -70 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {ballast equal to the dc resistance of Ls (2.15 ohm)} 1720 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 -100 0 0 {name=Rg1 w=0.5e-6 l=38.1923e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -130 0 0 {name=l90 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 1900 -70 0 0 {name=l91 sig_type=std_logic lab=g1}
-T {20 kohm gate feed, 0.5 % of the output noise} 1920 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=Cb1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -130 0 0 {name=l92 sig_type=std_logic lab=ilna1}
-C {lab_pin.sym} 2100 -70 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {2.4 pF bias node decoupling} 2120 -60 0 0 0.2 0.2 {}
-T {cascode bias} 300 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MCI l=0.35u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/rsil.sym} 1220 360 0 0 {name=Rbal w=20e-6 l=4.84667e-6 model=rsil body=vss spiceprefix=X b=0 m=1 value=2.15}
+C {sg13g2_pr/rppd.sym} -100 -80 2 0 {name=Rg1 w=0.5e-6 l=38.1923e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=20k}
+C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=Cb1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 1 {name=MCI l=0.35u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 220 0 0 {name=l94 sig_type=std_logic lab=icas}
-C {lab_pin.sym} 280 250 0 0 {name=l95 sig_type=std_logic lab=icas}
-C {lab_pin.sym} 320 280 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 250 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {1.4/0.35, holds icas near the ilna1 level} 340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 250 0 0 {name=MCM l=0.35u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 400 0 0 {name=MCM l=0.35u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 220 0 0 {name=l98 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 480 250 0 0 {name=l99 sig_type=std_logic lab=icas}
-C {lab_pin.sym} 520 280 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 250 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {equal to MCI} 540 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 250 0 0 {name=MCP l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -660 0 1 {name=MCP l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 280 0 0 {name=l102 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 680 250 0 0 {name=l103 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 720 220 0 0 {name=l104 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 720 250 0 0 {name=l105 sig_type=std_logic lab=vdd}
-T {20/0.5, low saturation voltage under vcas at 1.08 V} 740 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=MCS l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -660 0 0 {name=MCS l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 280 0 0 {name=l106 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 880 250 0 0 {name=l107 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 920 220 0 0 {name=l108 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 250 0 0 {name=l109 sig_type=std_logic lab=vdd}
-T {equal to MCP} 940 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MC2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 280 0 1 {name=MC2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 420 0 0 {name=l110 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 280 450 0 0 {name=l111 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 320 480 0 0 {name=l112 sig_type=std_logic lab=nc1}
-C {lab_pin.sym} 320 450 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {M2 at a third of its current density} 340 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 450 0 0 {name=MC1 l=0.35u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 430 0 1 {name=MC1 l=0.35u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.428p ad=1.428p ps=9.08u pd=9.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 420 0 0 {name=l114 sig_type=std_logic lab=nc1}
-C {lab_pin.sym} 480 450 0 0 {name=l115 sig_type=std_logic lab=nc1}
-C {lab_pin.sym} 520 480 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 450 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {M1 at a third of its current density, so vcas sits about 0.15 V under Vgs1 + Vgs2} 540 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 450 0 0 {name=Ccas model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 420 0 0 {name=l118 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 800 480 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {2.4 pF cascode gate decoupling} 820 490 0 0 0.2 0.2 {}
-T {tank 1} 1200 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=Ct1 model=cap_cmim w=22.1e-6 l=22.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 220 0 0 {name=l120 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1200 280 0 0 {name=l121 sig_type=std_logic lab=vdd}
-T {tunes L_d1 = 4 nH to 2.44 GHz with the device and wiring load} 1220 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 250 0 0 {name=Rq1 w=2e-6 l=3.14615e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 220 0 0 {name=l122 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1400 280 0 0 {name=l123 sig_type=std_logic lab=vdd}
-T {loaded Q 4.6 at tt and at most 4.9 at the corners} 1420 290 0 0 0.2 0.2 {}
-T {stage 2} 300 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 650 0 0 {name=Cc model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 620 0 0 {name=l124 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 300 680 0 0 {name=l125 sig_type=std_logic lab=g3}
-T {0.73 pF interstage dc block, about 8 x the M3 gate} 320 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=M3A l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2180 200 0 0 {name=Ccas model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -640 2 0 {name=Ct1 model=cap_cmim w=22.1e-6 l=22.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1050 -640 2 0 {name=Rq1 w=2e-6 l=3.14615e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=444}
+C {sg13g2_pr/cap_cmim.sym} 2260 -460 0 0 {name=Cc model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -200 0 0 {name=M3A l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 770 0 0 {name=l126 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 480 800 0 0 {name=l127 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 520 830 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 800 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {8 x 10/0.13, 8:1 with MD3, about 2.0 mA} 540 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 800 0 0 {name=M3B l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 -200 0 0 {name=M3B l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 680 770 0 0 {name=l130 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 640 800 0 0 {name=l131 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 680 830 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 800 0 0 {name=l133 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 800 0 0 {name=M3C l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -200 0 0 {name=M3C l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 840 770 0 0 {name=l134 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 800 800 0 0 {name=l135 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 840 830 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 840 800 0 0 {name=l137 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 800 0 0 {name=M3D l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -200 0 0 {name=M3D l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1000 770 0 0 {name=l138 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 960 800 0 0 {name=l139 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 1000 830 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 800 0 0 {name=l141 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 800 0 0 {name=M3E l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3020 -200 0 0 {name=M3E l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1160 770 0 0 {name=l142 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1120 800 0 0 {name=l143 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 1160 830 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1160 800 0 0 {name=l145 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M3F l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 -200 0 0 {name=M3F l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1320 770 0 0 {name=l146 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1280 800 0 0 {name=l147 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 1320 830 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 800 0 0 {name=l149 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 800 0 0 {name=M3G l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3260 -200 0 0 {name=M3G l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 770 0 0 {name=l150 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1440 800 0 0 {name=l151 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 1480 830 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 800 0 0 {name=l153 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 800 0 0 {name=M3H l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3380 -200 0 0 {name=M3H l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1640 770 0 0 {name=l154 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1600 800 0 0 {name=l155 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 1640 830 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1640 800 0 0 {name=l157 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 650 0 0 {name=M4 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -360 0 0 {name=M4 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 620 0 0 {name=l158 sig_type=std_logic lab=out}
-C {lab_pin.sym} 480 650 0 0 {name=l159 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 520 680 0 0 {name=l160 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 520 650 0 0 {name=l161 sig_type=std_logic lab=vss}
-T {80/0.13 cascode, same density as M3} 540 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MD3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 1 {name=MD3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 970 0 0 {name=l162 sig_type=std_logic lab=n3d}
-C {lab_pin.sym} 480 1000 0 0 {name=l163 sig_type=std_logic lab=ilna2}
-C {lab_pin.sym} 520 1030 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 1000 0 0 {name=l165 sig_type=std_logic lab=vss}
-T {one M3 instance, fed 250 uA} 540 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=MD4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 40 0 0 {name=MD4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 1070 0 0 {name=l166 sig_type=std_logic lab=ilna2}
-C {lab_pin.sym} 480 1100 0 0 {name=l167 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 520 1130 0 0 {name=l168 sig_type=std_logic lab=n3d}
-C {lab_pin.sym} 520 1100 0 0 {name=l169 sig_type=std_logic lab=vss}
-T {one eighth of M4} 540 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1000 0 0 {name=Rg3 w=0.5e-6 l=38.1923e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 970 0 0 {name=l170 sig_type=std_logic lab=ilna2}
-C {lab_pin.sym} 900 1030 0 0 {name=l171 sig_type=std_logic lab=g3}
-T {20 kohm gate feed} 920 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1000 0 0 {name=Cb2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 970 0 0 {name=l172 sig_type=std_logic lab=ilna2}
-C {lab_pin.sym} 1100 1030 0 0 {name=l173 sig_type=std_logic lab=vss}
-T {1.35 pF bias node decoupling} 1120 1040 0 0 0.2 0.2 {}
-T {tank 2} 1800 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 650 0 0 {name=Ct2 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 620 0 0 {name=l174 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1800 680 0 0 {name=l175 sig_type=std_logic lab=vdd}
-T {tunes L_d2 = 5 nH to 2.44 GHz with the mixer gates} 1820 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 650 0 0 {name=Rq2 w=2e-6 l=2.26923e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 620 0 0 {name=l176 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2000 680 0 0 {name=l177 sig_type=std_logic lab=vdd}
-T {loaded Q 4.5 at tt and at most 4.8 at the corners} 2020 690 0 0 0.2 0.2 {}
-T {supply decoupling} 1800 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1000 0 0 {name=Cdec1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 970 0 0 {name=l178 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1800 1030 0 0 {name=l179 sig_type=std_logic lab=vss}
-T {5.4 pF each, local return for both tanks} 1820 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1000 0 0 {name=Cdec2 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 970 0 0 {name=l180 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2000 1030 0 0 {name=l181 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2200 1000 0 0 {name=Cdec3 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 970 0 0 {name=l182 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2200 1030 0 0 {name=l183 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2400 1000 0 0 {name=Cdec4 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 970 0 0 {name=l184 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2400 1030 0 0 {name=l185 sig_type=std_logic lab=vss}
-T {generated by xschem/lna_cells.py: edit the device lists there, not this file} -400 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 -60 2 0 {name=Rg3 w=0.5e-6 l=38.1923e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=20k}
+C {sg13g2_pr/cap_cmim.sym} 2740 260 0 0 {name=Cb2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2900 -640 2 0 {name=Ct2 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3250 -640 2 0 {name=Rq2 w=2e-6 l=2.26923e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=330}
+C {sg13g2_pr/cap_cmim.sym} 3600 -660 0 0 {name=Cdec1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3840 -660 0 0 {name=Cdec2 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4080 -660 0 0 {name=Cdec3 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4320 -660 0 0 {name=Cdec4 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -360 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 -110 2 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1140 -260 0 0 {name=l14 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1100 40 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1140 140 0 0 {name=l16 sig_type=std_logic lab=n1d}
+C {lab_wire.sym} 1180 260 0 0 {name=l17 sig_type=std_logic lab=sb1}
+C {lab_pin.sym} 1420 300 0 0 {name=l18 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 1600 -450 2 0 {name=l19 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 1860 340 2 0 {name=l20 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 1780 280 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2000 -360 0 0 {name=l22 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2500 -360 2 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2360 -110 0 0 {name=l24 sig_type=std_logic lab=g3}
+C {lab_wire.sym} 3320 -260 0 0 {name=l25 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2500 40 2 0 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 100 2 0 {name=l27 sig_type=std_logic lab=ilna2}
+C {lab_pin.sym} 2420 120 2 0 {name=l28 sig_type=std_logic lab=n3d}
+C {lab_pin.sym} 4400 -590 2 0 {name=l29 sig_type=std_logic lab=vss}

@@ -72,7 +72,7 @@ ngspice 45 with XSPICE d_cosim, xschem, Magic, Netgen, KLayout with its Python m
 
 | folder | contents |
 |---|---|
-| xschem/ | the leaf cells; most are typed out by the generators beside them (lna_cells.py, bias_cells.py), which each schematic names |
+| xschem/ | the leaf cells; lna_core, gain_device, bias_core and comparator are drawn, and gain_ladder and trim_mirror are typed out by the generators beside them (lna_cells.py, bias_cells.py), which each of the two names |
 | layout/ | one Magic Tcl script for each drawn cell, the GDS finishing step, the finger merge of the trim mirror's extraction and the layout plots |
 | spice/ | the levels above the cells in hand-written SPICE: coil, coulna_analog, coulna_ctrl (d_cosim), coulna |
 | rtl/ | coulna_ctrl and its d_cosim wrapper |
