@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias_core trim_mirror comparator lna_core gain_device gain_ladder
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit clean crossings
+.PHONY: all netlists test unit clean crossings demo
 
 all: netlists cosim
 
@@ -28,6 +28,10 @@ PYTHON ?= python3
 # own measurement scripts and netlist checks
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# the main job: the whole circuit at tt calibrates itself, then amplifies a tone at step 0
+demo: all
+	signoff sim signoff/coulna.toml top --corner tt --out build/demo
 
 # the drawn cells' own configurations first, then the whole circuit
 test: all rtl-check unit

@@ -28,7 +28,8 @@ xdut vdd 0 rf_in rf_out iref clk rst_n gain2 gain1 gain0 done cal_ok
 set num_threads=1
 let vd_vector = @vlevel[dc]
 set vd = "$&vd_vector"
-save v(rf_out) v(rf_src) v(done)
+save v(rf_out) v(rf_src) v(done) v(cal_ok) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ i(l.xdut.xanalog.xls.l1)
 
 * keep 40 whole carrier cycles before the end, on a grid of 4000 points
 let window = 40 / 2.44e9
@@ -38,6 +39,18 @@ tran $&grid 13.03u $&keep_from 2n
 let done_level = v(done)[length(v(done)) - 1]
 let top_done = done_level gt $vd / 2
 echo "top_done = $&top_done"
+
+* code, cal_ok and the first-stage current at the end, for the record
+let last = length(v(done)) - 1
+let level = $vd / 2
+let top_code = 32 * (v(trim5)[last] gt level) + 16 * (v(trim4)[last] gt level) + 8 * (v(trim3)[last] gt level)
++ + 4 * (v(trim2)[last] gt level) + 2 * (v(trim1)[last] gt level) + (v(trim0)[last] gt level)
+let top_cal_ok = v(cal_ok)[last] gt level
+meas tran first_stage avg i(l.xdut.xanalog.xls.l1)
+let top_first_stage_ma = 1e3 * abs(first_stage)
+echo "top_code = $&top_code"
+echo "top_cal_ok = $&top_cal_ok"
+echo "top_first_stage_ma = $&top_first_stage_ma"
 
 * no record without done, so the gain script fails
 if top_done gt 0.5

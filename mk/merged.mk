@@ -9,7 +9,7 @@ all: merged
 endif
 merged: $(MERGED)
 
-$(MERGED): build/layout/trim_mirror.gds build/xschem/trim_mirror.spice layout/merge_fingers.py
+$(MERGED): build/layout/trim_mirror.gds build/xschem/trim_mirror.spice layout/merge_fingers.py signoff/trim_mirror.toml
 	@mkdir -p build/merged build/magic_extracted
 	signoff extract signoff/trim_mirror.toml trim_mirror -D merged= --to build/magic_extracted \
 	  --out build/signoff/trim_mirror_extract > build/merged/extract.log 2>&1 \

@@ -1,0 +1,18 @@
+# the datasheet's curves, from the benches' own output, outside CI
+PLOT_VENV := build/plot-venv
+PLOT_NOTE = $(shell git rev-parse --short HEAD)
+
+.PHONY: plots
+
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib
+
+plots: all $(PLOT_VENV)/bin/python build/first_stage/done
+	signoff sim signoff/coulna.toml steps --corner tt,ss_hot --out build/plots/steps
+	signoff sim signoff/coulna.toml rf --corner tt,ss_hot --out build/plots/rf
+	signoff sim signoff/coulna.toml cal --corner tt --samples 0 --out build/plots/cal
+	$(PLOT_VENV)/bin/python benches/plots.py --steps build/plots/steps/spec/steps --rf build/plots/rf/spec/rf \
+	  --cal build/plots/cal/spec/cal/tt/cal_transient.txt --first-stage build/first_stage/*/spec/values.csv \
+	  --note "make plots on commit $(PLOT_NOTE): signoff sim of the steps, rf and cal benches, and make first-stage" \
+	  --out doc
