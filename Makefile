@@ -40,5 +40,5 @@ test: all rtl-check unit
 CROSSINGS := ff_hot_low,ss_bcs_hot,ff_wcs_cold,ff_hot_high
 crossings: all
 	signoff sim benches/crossings.toml start --corner $(CROSSINGS) --at ramp_us=1 --out build/crossings/start
-	signoff sim benches/crossings.toml trim cmp rf stab --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim benches/crossings.toml trim cmp rf steps stab --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim benches/crossings.toml cal --corner ff_hot_high --samples 10 --out build/crossings/cal

@@ -13,8 +13,7 @@ P = dict(
     m2_w=100, m2_ng=20, m2_l=0.13, md2_w=160, md2_ng=32, ci_w=1.4, cp_w=20, cp_ng=4, c1_w=4.2, c2_w=3, cex=13,
     m3_w=10, m3_ng=2, m3_count=8, m4_w=80, m4_ng=16,
     cin=58, cc=22, ct1=22.1, ct2=20.8, rq1=444, rq2=330,
-    vg_w=80, vg_ng=16, ref_w=3, ref_ng=1, ladder_current=3e-6, ladder_top=186e3,
-    tap_offsets=[0, 0.04, 0.078, 0.12, 0.172, 0.26],
+    vg_w=80, vg_ng=16,
 )
 
 
@@ -130,43 +129,6 @@ def gain_device(p):
     return s
 
 
-def gain_ladder(p, taps):
-    s = Sheet()
-    ports = [("iopin", "vdd"), ("iopin", "vss")] + [("ipin", "gsel%d" % i) for i in range(7, -1, -1)] \
-        + [("opin", "vctrl")]
-    for i, (kind, net) in enumerate(ports):
-        s.port(-300, -400 + 40 * i, kind, net)
-        s.label(-300, -400 + 40 * i, net)
-    s.text(0, -500, "tap ladder")
-    s.text(0, -560, "taps ride on a diode so the steps follow the threshold of M_vg")
-    s.mos(-150, -400, "nmos", "MREF", "tap1", "tap1", "vss", "vss", p["ref_w"], 0.13, p["ref_ng"],
-          "sets tap 1 just under the M_vg threshold")
-    offsets = p["tap_offsets"]
-    current = p["ladder_current"]
-    for i in range(1, 6):
-        ohms = (offsets[i] - offsets[i - 1]) / current
-        s.res(160 * i, -400, "rppd", "Rt%d" % i, "tap%d" % (i + 1), "tap%d" % i, 0.5,
-              rppd_length(ohms, 0.5), "%.3g kohm" % (ohms / 1e3))
-    ohms = p["ladder_top"]
-    s.res(960, -400, "rppd", "Rtop", "vdd", "tap6", 0.5, rppd_length(ohms, 0.5),
-          "%.3g kohm, about 3 uA at 1.2 V" % (ohms / 1e3))
-    s.text(0, -200, "tap switches")
-    for i in range(8):
-        tap = "vss" if i == 0 else ("vdd" if i == 7 else "tap%d" % i)
-        x = 200 * i
-        s.mos(x, -50, "nmos", "MN%d" % i, tap, "gsel%d" % i, "vctrl", "vss", 1, 0.13, 1,
-              "minimum switches, they only charge the gate filter" if i == 0 else "")
-        s.mos(x, 100, "pmos", "MP%d" % i, tap, "gselb%d" % i, "vctrl", "vdd", 1, 0.13, 1,
-              "equal to the nmos, for taps near vdd" if i == 0 else "")
-        s.mos(x, 250, "pmos", "MIP%d" % i, "gselb%d" % i, "gsel%d" % i, "vdd", "vdd", 1, 0.13, 1,
-              "local inverter for the pmos gate" if i == 0 else "")
-        s.mos(x, 400, "nmos", "MIN%d" % i, "gselb%d" % i, "gsel%d" % i, "vss", "vss", 0.5, 0.13, 1, "")
-    return s
-
-
-TAPS = [0.0, 0.333, 0.369, 0.402, 0.433, 0.471, 0.533, 1.0]
-
 if __name__ == "__main__":
     lna_core(P).write(OUT + "/lna_core.sch", "xschem/lna_cells.py")
     gain_device(P).write(OUT + "/gain_device.sch", "xschem/lna_cells.py")
-    gain_ladder(P, TAPS).write(OUT + "/gain_ladder.sch", "xschem/lna_cells.py")
