@@ -138,6 +138,9 @@ Model gain at a low stage current
 Model bench read done one edge late
    The model's bench sampled done before the edge's update, and it used 10 µA silently when no reference current was given. It now samples 1 ns after each edge and stops with an error when the reference current or the parameter file is missing.
 
+Model blocks without the level above's wire loads
+   With the core extracted, model_agreement reached +0.66 dB at ss_cold, +0.56 dB at ss_hot and -0.50 dB at ff_cold (model bench at each corner), while tt read +0.04 dB. The block runs put lna_core and its coils on a stand-in that left out the 20 to 40 fF wire estimates that coulna_analog adds on lg_in, g1, d1 and rf_out, so both tanks were tuned differently from the whole circuit's, by an amount that follows the corner. The stand-in now carries the same four capacitors, and the model is within 0.12 dB of the transistors at every corner and within 0.14 dB at every gain step.
+
 Start-up run at a slow ramp
    With the resized trim mirror the start bench stopped at ss_cold with the 100 us ramp ("timestep too small" at 58 us, node sl), because its largest time step grew with the ramp to 120 ns. The largest step is now 20 ns at every ramp, and the bench settles at every corner (start bench at the four corners).
 
