@@ -24,7 +24,7 @@ xld2 vdd out coil ind=5n
 set num_threads=1
 set noaskquit
 op
-let stage1_ma = 1e3 * v(s1) / (2 * 3.14159265 * 2.44e9 * 1.4n / 10)
+let stage1_ma = 1e3 * i(l.xls.l1)
 echo "stage1_ma = $&stage1_ma"
 ac lin 301 2.3g 2.6g
 if abs(frequency[140] - 2.44e9) > 1e3

@@ -132,7 +132,7 @@ def first_stage_values(paths):
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
         for row in rows:
-            if row.get("row") != "first_stage_current":
+            if row.get("row") not in ("first_stage_current", "first_stage_current_fast_hot"):
                 continue
             match = re.fullmatch(r"(\w+) sample (\d+)", row.get("where", ""))
             if not match:
@@ -149,6 +149,9 @@ def first_stage_values(paths):
 
 def first_stage(paths, path, note):
     values = first_stage_values(paths)
+    missing = [corner for corner in SPEC_CORNERS + ("ff_hot_high",) if corner not in values]
+    if missing:
+        raise PlotError("no first-stage samples at " + ", ".join(missing))
     order = [corner for corner in SPEC_CORNERS if corner in values] + \
         sorted(corner for corner in values if corner not in SPEC_CORNERS)
     figure, axes = plt.subplots(figsize=(6.4, 4.0))

@@ -21,16 +21,12 @@ xload rf_out 0 mixer_load
 xdut vdd 0 rf_in rf_out iref clk trim5 trim4 trim3 trim2 trim1 trim0
 + gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0 cmp_en ref_en rep_en cmp coulna_analog
 
-* dc resistance of the Ls coil, to read the first-stage current from v(s1)
-vls_dc ls_dc 0 {2*3.14159265*2.44e9*1.4n/10}
-rls_dc ls_dc 0 1meg
-
 .control
 set noaskquit
 
 * step 0 with the code found at the corner
 op
-let stage1_current = 1e3 * v(xdut.s1) / v(ls_dc)
+let stage1_current = 1e3 * i(l.xdut.xls.l1)
 let supply_current = -1e3 * i(v.xsupply.vsource)
 set stage1_value = "$&stage1_current"
 set supply_value = "$&supply_current"
@@ -82,7 +78,7 @@ alter vtrim2 dc = $cross_level2
 alter vtrim1 dc = $cross_level1
 alter vtrim0 dc = $cross_level0
 op
-let stage1_cross = 1e3 * v(xdut.s1) / v(ls_dc)
+let stage1_cross = 1e3 * i(l.xdut.xls.l1)
 set stage1_cross_value = "$&stage1_cross"
 ac lin 301 2.3g 2.6g
 let gain_cross = vdb(rf_out)[140] + 20 * log10(2)

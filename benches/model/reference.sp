@@ -12,7 +12,7 @@ if length(v(rf_out)) = 0
   echo "error: no operating point"
   quit 1
 end
-let stage1_current = v(xdut.s1) / v(ls_dc)
+let stage1_current = i(l.xdut.xls.l1)
 echo "ref_stage1_current = $&stage1_current"
 ac lin 1 2.44g 2.44g
 if abs(frequency - 2.44e9) > 1e3
