@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias_core trim_mirror comparator lna_core gain_device gain_ladder
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit clean crossings demo
+.PHONY: all netlists test unit clean crossings demo model-parameters
 
 all: netlists cosim
 
@@ -33,8 +33,13 @@ unit:
 demo: all
 	signoff sim signoff/coulna.toml top --corner tt --out build/demo
 
+# the model's parameter files are fitted before the sign-off, which compares them with the committed ones
+# before it runs any bench
+model-parameters: all
+	signoff sim signoff/coulna.toml model --corner tt,ss_hot,ss_cold,ff_cold --out build/model/fit
+
 # the drawn cells' own configurations first, then the whole circuit
-test: all rtl-check unit
+test: all rtl-check unit model-parameters
 	signoff run signoff/gain_device.toml
 	signoff run signoff/lna_core.toml
 	signoff run signoff/trim_mirror.toml

@@ -175,3 +175,33 @@ Two cases from the first cut changed the calibration path before the trim mirror
      - minor
      - The pbias diode keeps the width it had (101 um against 102 um), so bias_core's currents are unchanged (196 uA at tt in the trim bench).
      - The trim bench's ibias_core_ua.
+
+Review of the views on the drawn core
+-------------------------------------
+
+A review of the first views of the drawn core (the schematics, the datasheet and the gain table of all eight steps) found the cases below. Each was changed in the design or its views, and the last column names what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 24
+     - The gain steps were uneven over the corners. After the trim search, the drop from step 6 to step 7 was 0.76 dB at ff_cold and 4.7 dB at ss_hot, while tt stepped by 2.2 to 2.8 dB. The ladder's current was (vdd less tap 6) over one resistor, so the tap span followed the supply and not the temperature, which the gain device's on-resistance needs (about 0.205 V at ff_cold and 0.26 V at the hot corners from tap 1 to tap 6).
+     - a receiver's gain control expects even steps
+     - The ladder string is fed by a PMOS peaking current source (MPEAK and MFEED, 80/1) whose drop resistor is three quarters rsil, so the string current barely follows the supply and rises with temperature about as T^0.5. The span is the current times the string's rppd resistance, so the resistor corner cancels. The steps are 1.8 to 3.3 dB at every corner of the specification and 2.0 to 2.7 dB at ff_hot_high.
+     - The steps bench and its rows steps_min, steps_max and steps_s11 at every corner, and ``make crossings``.
+   * - 25
+     - At ff, 85 C and 1.32 V with fast passives (ff_hot_high), 16 mismatch samples of the cal bench gave +0.26 to +3.51 % (mean +1.8 %, sigma 1.0 %), so 3 sigma about the mean reached about 4.8 % against 5 %. The coil model's series resistance had no temperature coefficient, while the rsil ballast under M1's diode, which copies the Ls resistance, has one, so M1 ran high when hot and low when cold.
+     - risks first_stage_current at a crossing
+     - The coil's series resistor carries the TopMetal2 coefficient of 3800 ppm/K from the kit's process specification (rev. 1.2, section 2.13), close to the rsil ballast's own (about 3100 ppm/K), so the ballast now tracks the coil within about 700 ppm/K. At ff_hot_high 20 samples gave -1.69 to +2.14 % (mean +0.24 %, sigma 1.17 %, 3.75 % for 3 sigma about the mean).
+     - ``make first-stage`` (20 samples at every corner of the specification and at ff_hot_high, outside CI), and row first_stage_current at every corner.
+   * - 26
+     - Every xschem sheet was a grid of symbols joined only by net labels, with no wire, typed out by two scripts. Rendered, lna_core showed no circuit.
+     - a designer cannot read the cells
+     - lna_core, gain_device, gain_ladder, bias_core and the comparator are wired schematics with the signal from left to right, the supplies at the top and bottom and a size reason beside each device. Only trim_mirror, a regular array, is still typed out by xschem/bias_cells.py. Netgen found the four redrawn cells' netlists equal to the old ones (a unique match, with the same devices, nets and sizes), and their text is the same line for line.
+     - LVS of lna_core and gain_device in their own sign-off runs, and every bench on the netlists.

@@ -141,6 +141,9 @@ Model bench read done one edge late
 Model blocks without the level above's wire loads
    With the core extracted, model_agreement reached +0.66 dB at ss_cold, +0.56 dB at ss_hot and -0.50 dB at ff_cold (model bench at each corner), while tt read +0.04 dB. The block runs put lna_core and its coils on a stand-in that left out the 20 to 40 fF wire estimates that coulna_analog adds on lg_in, g1, d1 and rf_out, so both tanks were tuned differently from the whole circuit's, by an amount that follows the corner. The stand-in now carries the same four capacitors, and the model is within 0.12 dB of the transistors at every corner and within 0.14 dB at every gain step.
 
+Parameter files compared before they were built
+   In the first sign-off run with the committed model parameter files (a fresh clone of commit 42e79bf), the rebuilt check failed with "there is no file build/model/parameters/*.txt", although spec (35 of 35) and faults (5 of 5) passed. signoff compares the committed views before it runs any bench, and only the model bench wrote the files. ``make test`` now fits them first with ``signoff sim`` of the model bench at the four corners, and the sign-off's own model runs write the same files again.
+
 Start-up run at a slow ramp
    With the resized trim mirror the start bench stopped at ss_cold with the 100 us ramp ("timestep too small" at 58 us, node sl), because its largest time step grew with the ramp to 120 ns. The largest step is now 20 ns at every ramp, and the bench settles at every corner (start bench at the four corners).
 
