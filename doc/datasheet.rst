@@ -59,7 +59,7 @@ The gain step drives one of eight taps of the gain ladder onto the gate of the g
 Performance
 -----------
 
-The figures are from the sign-off run ``signoff run signoff/coulna.toml`` of commit cf349eb, with the three drawn cells extracted together. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient, with 3 pF on the iref pin.
+The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.ci/run`` on a fresh clone of commit ea64a4d, with the three drawn cells extracted together and the other cells on their schematics. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient, with 3 pF on the iref pin. The model figures compare the real-number model, fitted at the corner from block runs on the same extracted cells, with the transistors of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -73,33 +73,45 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` of com
    * - Gain at 2.44 GHz, step 0, extracted (dB)
      - at least 18
      - 29.63
-     - 27.80
-     - 30.97
-     - 29.87
+     - 26.26
+     - 32.90
+     - 31.68
    * - NF at step 0, extracted (dB)
      - at most 4.5 (3.5 at tt, stretch)
      - 3.02
-     - 3.85
-     - 2.32
-     - 2.28
+     - 4.22
+     - 2.02
+     - 1.98
    * - S11, 2.40 to 2.48 GHz, worst of steps 0 and 7, extracted (dB)
      - at most -8
      - -17.20
-     - -13.61
-     - -16.95
-     - -23.85
+     - -14.85
+     - -15.38
+     - -20.95
    * - Gain range, step 0 less step 7, extracted (dB)
      - at least 10
      - 17.99
-     - 18.24
-     - 18.56
-     - 16.46
+     - 17.58
+     - 19.43
+     - 17.35
+   * - S11 at every gain step, extracted (dB)
+     - at most -8 (project's own)
+     - -17.20
+     - -14.85
+     - -15.38
+     - -20.95
+   * - Drop in gain from one step to the next, extracted (dB)
+     - 1 to 4 (project's own)
+     - 2.29 to 2.99
+     - 1.81 to 3.27
+     - 2.38 to 3.12
+     - 1.87 to 2.92
    * - First-stage current against 200 x iref, 10 mismatch samples (%)
      - within 5
      - -1.70 to 1.07
-     - -0.44 to 1.19
-     - -2.63 to -1.04
-     - -2.52 to 0.06
+     - -1.29 to 0.32
+     - -1.37 to 0.25
+     - -1.22 to 1.41
    * - Calibration, rising clock edges to done
      - at most 12
      - 10
@@ -112,24 +124,18 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` of com
      - -1 to 0
      - -1 to 0
      - -1 to 0
-   * - Code found by the search (rf bench, nominal)
-     - none
-     - 23
-     - 25
-     - 56
-     - 26
    * - Gain in one transient after calibration (dB)
      - at least 18
      - 29.30
-     - 27.47
-     - 30.84
-     - 29.62
+     - 25.93
+     - 32.76
+     - 31.41
    * - Least mu, 0.1 to 20 GHz
      - at least 1
      - 1.0176
      - 1.0130
      - 1.0126
-     - 1.0231
+     - 1.0230
    * - Bias start-up, 1 us supply ramp (us)
      - at most 2
      - 0.65
@@ -138,14 +144,74 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` of com
      - 0.06
    * - Model gain less transistor gain, step 0 (dB)
      - within 1
-     - 0.04
-     - 0.56
-     - 0.66
-     - -0.50
+     - +0.05
+     - -0.03
+     - +0.09
+     - +0.14
+   * - Model less transistors, worst of the eight steps (dB)
+     - within 1 (project's own)
+     - +0.05
+     - -0.09
+     - +0.09
+     - +0.14
+   * - Model's own gain, step 0 (dB)
+     - at least 18 (project's own)
+     - 29.68
+     - 26.22
+     - 33.00
+     - 31.82
 
-At tt the supply power after calibration is 8.17 mW against 10 mW, and IIP3 at step 7 is +1.06 dBm against a stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 5 to 8 us after done, against the reference current measured while it was lent. The model figures compare the real-number model, fitted from block runs at the corner, with the transistors of the same run.
+At tt the supply power after calibration is 8.18 mW against 10 mW, and IIP3 at step 7 is +1.06 dBm against a stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 17 to 20 us after power-up, against the reference current measured while it was lent.
 
-Gain steps 1 to 6 are not yet characterised. The gain figures at steps 0 and 7 are from AC analysis, and the model bench fits the shunt of the gain device at every step.
+The coils are lumped models with Q = 10 at 2.44 GHz and 27 C. Their series resistance carries the TopMetal2 sheet-resistance coefficient of 3800 ppm/K from the kit's process specification (rev. 1.2, section 2.13), so gain and NF are lower at the hot corners and higher at the cold ones than with a resistance that holds its value.
+
+Gain steps
+----------
+
+The gain step drives one tap of the gain ladder onto the gate of the gain device. The ladder string is fed by a PMOS peaking current source whose drop resistor is mostly rsil, so its current barely follows the supply and rises with temperature, which is what the device's on-resistance needs for even steps. S11 moves by less than 0.6 dB over the eight steps at every corner, because the gain device loads tank 1 and not the input. The table gives the steps bench's gain at 2.44 GHz on the extracted core (``signoff sim signoff/coulna.toml steps --corner tt,ss_hot`` in ``make plots`` on commit 42e79bf for tt and ss_hot, and the sign-off run for ss_cold and ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 29.63
+     - 27.22
+     - 24.71
+     - 22.01
+     - 19.02
+     - 16.73
+     - 14.21
+     - 11.64
+   * - ss_hot
+     - 26.26
+     - 24.44
+     - 22.40
+     - 19.98
+     - 17.10
+     - 14.75
+     - 11.95
+     - 8.68
+
+The per-step gains at ss_cold and ff_cold are not yet tabled here; their least and largest steps are in the table above.
+
+
+
+The noise figure at step 0 over the band, at tt and ss_hot (rf bench in ``make plots``):
+
+
+Real-number model
+-----------------
+
+model/coulna_model.sv is a real-number model of coulna_analog for the microcontroller's chip simulations. It takes every parameter from a file named by ``+coulna_parameters=FILE`` and stops without one, or when a parameter is missing, doubled, unknown or not a number. The model bench fits one file for each corner from block runs of the extracted cells (model/parameters/tt.txt, ss_hot.txt, ss_cold.txt and ff_cold.txt, generated by benches/model.sh), and the sign-off holds each committed file equal to the one fitted in CI. The model covers the calibration, the first-stage current and the gain at all eight steps. Its figures are in the table above. The tank 1 damping fault, with the damping resistor a decade low, takes the model's own gain to 13.1 dB at ss_hot (model bench on a patched copy of commit 1cabc77), so the model's figure follows a circuit fault.
 
 Layout
 ------
@@ -174,7 +240,24 @@ The LNA core, the trim mirror and the gain device are drawn in Magic Tcl (layout
 
 Magic's extraction of trim_mirror lists every finger as a device (3,049 devices, ``signoff extract signoff/trim_mirror.toml trim_mirror -D merged=``), and a whole-circuit cal transient at ss_cold with every finger took about 13 times as long as with the fingers grouped (the timing runs that the README describes). trim_mirror is therefore simulated from the project's own extraction, in which layout/merge_fingers.py merges Magic's parallel fingers into one device of summed width and finger count (118 transistors). The kit scales threshold and mobility mismatch with the device's whole area, so the merged device keeps the statistics of its fingers. lna_core and gain_device are simulated from Magic's extraction as it stands.
 
-The layouts are shown in lna_core_layout.png, trim_mirror_layout.png and gain_device_layout.png, made by layout/plot_layout.py from the built GDS.
+The layouts below are drawn by layout/plot_layout.py from the built GDS (``make layout-plots``).
+
+.. image:: lna_core_layout.png
+
+.. image:: trim_mirror_layout.png
+
+.. image:: gain_device_layout.png
+
+Calibration
+-----------
+
+The power-up calibration at tt, from the nominal cal run in ``make plots`` on commit 42e79bf (whole circuit, extracted cells, no mismatch): the SAR search sets one bit a clock, the replica node vrep is compared with vref, and M1's current settles at 2 mA once done rises.
+
+
+``make first-stage`` runs the cal bench with 20 mismatch samples at every corner of the specification and at ff_hot_high (ff, 85 C, 1.32 V, fast passives), outside CI, and benches/first_stage.py gives the statistics below (run on commit fd868a8 with the coil coefficient (ff_hot_high on 42e79bf)). Every sample is within the specification's 5 %, and 3 sigma about the mean is within 4 % at every corner.
+
+At ff_hot_high the 20 samples gave -1.69 to +2.14 % (mean +0.24 %, sigma 1.17 %, 3.75 % for 3 sigma about the mean), and at ss_cold -2.29 to +1.40 % (mean -0.46 %, sigma 0.89 %, 3.12 %). The statistics of tt, ss_hot and ff_cold and the plots of this section are not yet written here.
+
 
 Calibration temperature
 -----------------------
@@ -220,7 +303,7 @@ The least mu over the same cases is 1.0123 (ss_cold).
 Corners between the specification's
 -----------------------------------
 
-``make crossings`` runs the shortest bench of each analog block (start, trim, cmp, rf and stab) at four corners that lie between the specification's: ff_hot_low (fast transistors and passives, 1.08 V, 85 C), ss_bcs_hot (slow transistors with fast passives, 1.08 V, 85 C), ff_wcs_cold (fast transistors with slow passives, 1.32 V, -40 C) and ff_hot_high (fast transistors and passives, 1.32 V, 85 C). It also runs the cal bench with 10 mismatch samples at ff_hot_high, where the search trips lowest in the code range. The slow and cold crossing is the specification's own ss_cold corner. The figures below are from that run on commit 9165ac3, with lna_core, trim_mirror and gain_device extracted, outside CI. Every figure meets the specification's limits.
+``make crossings`` runs the shortest bench of each analog block (start, trim, cmp, rf and stab) at four corners that lie between the specification's: ff_hot_low (fast transistors and passives, 1.08 V, 85 C), ss_bcs_hot (slow transistors with fast passives, 1.08 V, 85 C), ff_wcs_cold (fast transistors with slow passives, 1.32 V, -40 C) and ff_hot_high (fast transistors and passives, 1.32 V, 85 C). It also runs the cal bench with 10 mismatch samples at ff_hot_high, where the search trips lowest in the code range. The slow and cold crossing is the specification's own ss_cold corner. The figures below are from that run on commit 9165ac3, with lna_core, trim_mirror and gain_device extracted, outside CI. It came before the coil resistance's temperature coefficient and the present gain ladder, and it has not been run again on this design, so the hot crossings' gain and NF are expected to be lower than given here. Every figure then met the specification's limits.
 
 .. list-table::
    :header-rows: 1
@@ -271,14 +354,14 @@ Corners between the specification's
      - 0, 0
      - 0, 0
 
-At ff_hot_high the 10 mismatch samples of the cal bench ended at codes 4 to 7, with the first-stage current -0.83 to +3.05 % from its target (sigma 1.26 %) and the transient's code 0 to 1 LSB below the operating-point search.
+At ff_hot_high the 10 mismatch samples of the cal bench of that run ended at codes 4 to 7, with the first-stage current -0.83 to +3.05 % from its target (sigma 1.26 %). The present design's 20 samples at ff_hot_high are in the Calibration section. The steps bench at ff_hot_high (``signoff sim benches/crossings.toml steps --corner ff_hot_high``, with the present ladder but before the coil's temperature coefficient) gave steps of 1.99 to 2.70 dB. A small deck of the gain device on a model of tank 1 estimated a 4.3 dB top step at ff_wcs_cold, above the project's 4 dB, which the whole circuit has not been run to confirm.
 
 Known residuals
 ---------------
 
 The trim spans 40 to 103 units of the bias_core current, and the search finds code 23 at tt, 25 at ss_hot, 56 at ss_cold and 26 at ff_cold (rf bench, nominal). At ss_cold the 10 mismatch samples of the cal bench end at codes 54 to 61, so the top of the range is 2 codes from the highest sample. ff at 85 C and 1.32 V with fast passives trips at code 5.5 (crossing run below). A part that reaches either end runs at the typical code with cal_ok low.
 
-The first-stage current has a systematic part of +0.2 to +0.6 % at tt and ss_hot and -0.3 to -1.9 % at the cold corners (stage-1 current of the rf bench against 2 mA, nominal), because the rsil ballast under the M1 diode does not follow the temperature of the coil resistance that it copies.
+The rsil ballast under the M1 diode (about 3100 ppm/K) follows the coil resistance that it copies (3800 ppm/K) within about 700 ppm/K, so a small systematic part of the first-stage error remains at the temperature extremes.
 
 The transient's code is 0 or 1 LSB below an operating-point search of the same instance, and never above it, over the 40 samples of the sign-off run. The comparator then decides a few tenths of an LSB on the low side, which the rows allow but no row measures.
 
