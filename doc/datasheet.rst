@@ -168,7 +168,7 @@ The coils are lumped models with Q = 10 at 2.44 GHz and 27 C. Their series resis
 Gain steps
 ----------
 
-The gain step drives one tap of the gain ladder onto the gate of the gain device. The ladder string is fed by a PMOS peaking current source whose drop resistor is mostly rsil, so its current barely follows the supply and rises with temperature, which is what the device's on-resistance needs for even steps. S11 moves by less than 0.6 dB over the eight steps at every corner, because the gain device loads tank 1 and not the input. The table gives the steps bench's gain at 2.44 GHz on the extracted core (``signoff sim signoff/coulna.toml steps --corner tt,ss_hot`` in ``make plots`` on commit 42e79bf for tt and ss_hot, and the sign-off run for ss_cold and ff_cold).
+The gain step drives one tap of the gain ladder onto the gate of the gain device. The ladder string is fed by a PMOS peaking current source whose drop resistor is mostly rsil, so its current barely follows the supply and rises with temperature, which is what the device's on-resistance needs for even steps. S11 moves by at most 0.81 dB over the eight steps (ss_cold) and by 0.18 to 0.75 dB at the other corners, because the gain device loads tank 1 and not the input. The table gives the steps bench's gain (dB) at 2.44 GHz at each step on the extracted core, from the sign-off run of commit ea64a4d. The plots are from the steps bench in ``make plots`` on the tree of commit 42e79bf, whose circuit and benches are those of ea64a4d, and show tt and ss_hot, the corner with the worst S11.
 
 .. list-table::
    :header-rows: 1
@@ -200,12 +200,34 @@ The gain step drives one tap of the gain ladder onto the gate of the gain device
      - 14.75
      - 11.95
      - 8.68
+   * - ss_cold
+     - 32.90
+     - 30.52
+     - 27.70
+     - 24.77
+     - 21.66
+     - 19.27
+     - 16.54
+     - 13.47
+   * - ff_cold
+     - 31.68
+     - 28.76
+     - 25.90
+     - 23.12
+     - 20.29
+     - 18.26
+     - 16.19
+     - 14.32
 
-The per-step gains at ss_cold and ff_cold are not yet tabled here; their least and largest steps are in the table above.
 
 
+.. image:: gain_steps.png
 
-The noise figure at step 0 over the band, at tt and ss_hot (rf bench in ``make plots``):
+.. image:: s11_steps.png
+
+The noise figure at step 0 over the band, extracted, at tt and ss_hot (rf bench in the same ``make plots`` run):
+
+.. image:: noise_figure.png
 
 
 Real-number model
@@ -253,16 +275,58 @@ Calibration
 
 The power-up calibration at tt, from the nominal cal run in ``make plots`` on commit 42e79bf (whole circuit, extracted cells, no mismatch): the SAR search sets one bit a clock, the replica node vrep is compared with vref, and M1's current settles at 2 mA once done rises.
 
+.. image:: calibration.png
 
-``make first-stage`` runs the cal bench with 20 mismatch samples at every corner of the specification and at ff_hot_high (ff, 85 C, 1.32 V, fast passives), outside CI, and benches/first_stage.py gives the statistics below (run on commit fd868a8 with the coil coefficient (ff_hot_high on 42e79bf)). Every sample is within the specification's 5 %, and 3 sigma about the mean is within 4 % at every corner.
 
-At ff_hot_high the 20 samples gave -1.69 to +2.14 % (mean +0.24 %, sigma 1.17 %, 3.75 % for 3 sigma about the mean), and at ss_cold -2.29 to +1.40 % (mean -0.46 %, sigma 0.89 %, 3.12 %). The statistics of tt, ss_hot and ff_cold and the plots of this section are not yet written here.
+``make first-stage`` runs the cal bench with 20 mismatch samples at every corner of the specification and at ff_hot_high (ff, 85 C, 1.32 V, fast passives), outside CI, and benches/first_stage.py gives the statistics below, on the extracted core. The four corners of the specification were run on commit fd868a8 with the coil coefficient of 42e79bf added, and ff_hot_high on the tree of 42e79bf. The changes between the two (the gain ladder, the model and the wired schematics, whose netlists are unchanged) do not touch the bias or calibration path. Every sample is within the specification's 5 %, and 3 sigma about the mean is within 4 % at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least (%)
+     - Greatest (%)
+     - Mean (%)
+     - Sigma (%)
+     - abs(mean) + 3 sigma (%)
+   * - tt
+     - -1.70
+     - +2.02
+     - -0.15
+     - 0.99
+     - 3.14
+   * - ss_hot
+     - -2.05
+     - +0.83
+     - -0.33
+     - 0.75
+     - 2.57
+   * - ss_cold
+     - -2.29
+     - +1.40
+     - -0.46
+     - 0.89
+     - 3.12
+   * - ff_cold
+     - -2.16
+     - +2.30
+     - +0.01
+     - 1.07
+     - 3.22
+   * - ff_hot_high
+     - -1.69
+     - +2.14
+     - +0.24
+     - 1.17
+     - 3.75
+
+.. image:: first_stage.png
 
 
 Calibration temperature
 -----------------------
 
-The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits (sign-off run of commit cf349eb, extracted core).
+The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits (sign-off run of commit ea64a4d, extracted core; the stage-1 current is printed by the rf bench in its log).
 
 .. list-table::
    :header-rows: 1
@@ -281,22 +345,22 @@ The code is found once, at power-up, and the bias then follows the temperature o
      - 2.80
    * - ss, 1.08 V, -40 C
      - ss_hot, 85 C
-     - 2.93
+     - 2.90
      - +46 %
-     - 30.27
-     - 3.56
+     - 28.72
+     - 3.89
    * - ss, 1.08 V, 85 C
      - ss_cold, -40 C
-     - 1.34
+     - 1.35
      - -32 %
-     - 27.48
-     - 2.73
+     - 29.40
+     - 2.39
    * - ff, 1.32 V, 85 C
      - ff_cold, -40 C
-     - 1.38
+     - 1.40
      - -31 %
-     - 26.28
-     - 2.70
+     - 28.05
+     - 2.36
 
 The least mu over the same cases is 1.0123 (ss_cold).
 

@@ -152,3 +152,21 @@ Instance count on a drawn cell
 
 Time step at a comparator decision
    One mismatch sample of the cal bench at tt (sample 4 of the sign-off run) stopped with "timestep too small" 10 ns after the falling clock edge at 5 us, where the comparator regenerates. With rshunt=1e12 in the options the same deck ran through and ended at code 21, equal to its operating-point search. The cal and top decks now set rshunt.
+
+Gain steps
+----------
+
+Ladder current set by the supply
+   The steps bench on the first ladder gave a last step of 0.76 dB at ff_cold and 4.7 dB at ss_hot, against 2.2 to 2.8 dB at tt. The string current was (vdd less tap 6) over Rtop, so the tap span followed the supply and stayed flat in temperature, while the gain device's on-resistance needed a span that rises with temperature (about 0.205 V at ff_cold to 0.26 V hot, from a small deck of the extracted gain device on a model of tank 1). The string is now fed by a PMOS peaking current source.
+
+Peaking source with an rppd drop resistor
+   With the drop resistor all rppd, the string current was PTAT and rose too steeply, and the best sizing still stepped by 1.06 to 3.94 dB (3.96 dB top step at ss_cold, 1.04 dB at ff_hot_high, small deck). Three quarters of the drop resistor is now rsil, whose coefficient brings the law near T^0.5.
+
+One wide PMOS finger
+   A single 44 um finger of sg13_lv_pmos gave 50 nA where 2.4 uA was expected in the small deck. The peaking pair is drawn with fingers of 5 um.
+
+First step short on the whole circuit
+   At ss_hot the first candidate ladder gave a 1.57 dB first step on the whole circuit against 1.67 dB on the small deck. MREF went from 3 to 2.5 um and the string was respaced (steps bench at ss_hot, 1.81 dB least step now).
+
+First stage at the fast hot crossing
+   At ff_hot_high 16 cal samples gave a mean of +1.8 % and 3 sigma about the mean near 4.8 %. The coil model's series resistance held its value with temperature while the rsil ballast that copies it did not. The coil's series resistor now carries the TopMetal2 coefficient (3800 ppm/K), and 20 samples give 3.75 % (``make first-stage``). Gain and NF at ss_hot fell with it, to 26.26 dB and 4.22 dB (sign-off run of commit ea64a4d).

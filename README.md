@@ -5,7 +5,7 @@ tools/demo.sh    # the whole circuit at tt calibrates itself, then amplifies; pr
 tools/test.sh    # every test and the whole sign-off
 ```
 
-Both commands work in a fresh clone, also with an empty HOME. Each installs the Debian packages and Python modules that it uses (apt-get, so it runs as root) and needs the workplace's tools on the PATH (signoff, ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys). In a fresh clone of commit 0ec5fbf, `env HOME= tools/demo.sh` took 6 minutes 40 seconds on one core, building the netlists, the three layouts and their extraction before the 13 us transient. It printed `top_code=23, top_cal_ok=1, top_first_stage_ma=1.9596, gain_db=29.303`. `tools/test.sh` is what CI runs (`.ci/run` calls it), and takes about 45 minutes on 8 cores.
+Both commands work in a fresh clone, also with an empty HOME. Each installs the Debian packages and Python modules that it uses (apt-get, so it runs as root) and needs the workplace's tools on the PATH (signoff, ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys). In a fresh clone of commit 0ec5fbf, `env HOME= tools/demo.sh` took 6 minutes 40 seconds on one core, building the netlists, the three layouts and their extraction before the 13 us transient. It printed `top_code=23, top_cal_ok=1, top_first_stage_ma=1.9596, gain_db=29.303`. `tools/test.sh` is what CI runs (`.ci/run` calls it), and took 39.5 minutes on 8 cores in CI on commit ea64a4d.
 
 Coulna is a 2.44 GHz variable-gain low-noise amplifier for the radio of a wireless microcontroller, in IHP SG13G2 at 1.2 V. A two-stage cascode amplifier with inductive source degeneration drives the gates of the mixer's switch pair. At power-up a SAR search trims the first-stage bias against the microcontroller's 10 µA reference, so that gain and noise figure hold at every corner without a worst-case current. Gain is stepped by an auxiliary transistor that loads the first-stage tank through a DC block, so no bias point moves and the cascode keeps the input match.
 
@@ -61,7 +61,7 @@ The project adds rows of its own, all met in the same run:
 
 The run ended in SIGNOFF PASS, as did `signoff run` on signoff/lna_core.toml, signoff/trim_mirror.toml and signoff/gain_device.toml, each with zero DRC errors, an LVS match and its own row met at every corner. The five planted faults each failed their row: a trim reset left out of the logic (logic_reset), the tank 1 damping resistor a decade low (gain_max, and in a second entry the model's own gain, model_gain_max), the start-up injector wired to the wrong node (startup), and a gap in the substrate-tie ring round M1 (lna_core_lub). The committed model parameter files (model/parameters/) equalled the ones fitted in the run.
 
-`make first-stage` (outside CI, about two hours on two cores) runs the cal bench with 20 mismatch samples at the four corners and at ff_hot_high, and `make plots` draws the datasheet's curves from the benches' own output.
+`make first-stage` (outside CI, about two hours on two cores) runs the cal bench with 20 mismatch samples at the four corners and at ff_hot_high, and `make plots` draws the datasheet's curves (doc/*.png) from the benches' own output, installing matplotlib into a virtual environment under build/.
 
 ## Not built or not tested yet
 
@@ -86,7 +86,7 @@ It netlists the xschem cells, draws the three layouts with Magic, extracts trim_
 
 The trim mirror is drawn with 1,039 unit fingers (3.75 by 8 um) and 1,860 further PMOS fingers (cascodes, switches and 171 dummies), and Magic's extraction lists 3,049 devices. A netlist of the resized mirror with every finger as its own device (2,860 devices) took 18.8 s for one operating point and 1,399 s for the 20 us cal transient at ss_cold on one core, against 1.0 s and 105 s with one device for each group of parallel fingers. These were measured with `ngspice -b` on the deck that `signoff sim signoff/coulna.toml cal --corner ss_cold` writes, reduced to one `op` and one `tran`, with the schematic of lna_core and other jobs running on the machine. trim_mirror is therefore simulated from build/merged/trim_mirror.spice, Magic's extraction with its parallel fingers merged by layout/merge_fingers.py into 118 transistors of summed width and finger count.
 
-With lna_core extracted finger by finger, one cal run (transient and operating-point search) took 4.3 minutes at ss_cold in the sign-off run, with all 8 cores busy. `.ci/run` in a fresh clone of commit cf349eb took 37 minutes on 8 cores (259 CPU minutes), of which `signoff run signoff/coulna.toml` took 35, so a 2-core machine needs about 2 hours 10 minutes, more than CI allows there.
+With lna_core extracted finger by finger, one cal run (transient and operating-point search) took 4.3 minutes at ss_cold in an earlier sign-off run (commit cf349eb), with all 8 cores busy. `.ci/run` in a fresh clone of commit ea64a4d took 39.5 minutes on 8 cores (2,368 s wall, 223 CPU minutes), with other simulations sharing the machine, so a 2-core machine needs about 2 hours, more than CI allows there.
 
 ## Tools
 
