@@ -36,6 +36,7 @@ demo: all
 # the model's parameter files are fitted before the sign-off, which compares them with the committed ones
 # before it runs any bench
 model-parameters: all
+	rm -rf build/model/parameters
 	signoff sim signoff/coulna.toml model --corner tt,ss_hot,ss_cold,ff_cold --out build/model/fit
 
 # the drawn cells' own configurations first, then the whole circuit

@@ -26,6 +26,7 @@ set wr_vecnames
 set drop_min = 1000
 set drop_max = -1000
 set s11_worst = -1000
+set drops = 0
 set step = 0
 while $step le 7
   alter vgsel0 dc = 0
@@ -57,6 +58,8 @@ while $step le 7
   end
   if $step ge 1
     let drop = $gain_previous - gain_now
+    let drop_count = $drops + 1
+    set drops = "$&drop_count"
     if drop lt $drop_min
       set drop_min = "$&drop"
     end
@@ -70,6 +73,11 @@ while $step le 7
   set step = "$&next_step"
 end
 
+* the start values above would pass every row, so a loop cut short must stop the run
+if $drops ne 7
+  echo "error: $drops step drops measured, not 7"
+  quit 1
+end
 echo "s11_worst_db = $s11_worst"
 echo "step_min_db = $drop_min"
 echo "step_max_db = $drop_max"
