@@ -26,7 +26,12 @@ set vd = "$&vd_vector"
 save v(clk) v(rst_n) v(done) v(cal_ok) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(v.xsupply.vsource) i(l.xdut.xanalog.xls.l1) i(v.xmcu.xreference.vsense)
 + v(xdut.xanalog.vrep) v(xdut.xanalog.vref)
-tran 2n 20u
+* the transient runs at the default reltol with a 20 ns step ceiling, which left the codes, currents,
+* power and cycles of the tt samples as they were with less than half the points, and the operating
+* points go back to 1e-4
+option reltol=1e-3
+tran 2n 20u 0 20n
+option reltol=1e-4
 
 * rising edges from reset release to done
 let half = $vd / 2
@@ -68,6 +73,10 @@ echo "code = $&code"
 meas tran ok_level find v(cal_ok) at=19u
 let cal_ok = ok_level gt half
 echo "cal_ok = $&cal_ok"
+
+* distance of the searched code from the nearer end of 0..63, 0 where the search fell back
+let code_margin = cal_ok * min(code, 63 - code)
+echo "code_margin = $&code_margin"
 
 * the transient for the datasheet, on the time step's grid
 linearize
@@ -124,5 +133,6 @@ end
 echo "search_code = $code"
 let code_diff = $transient_code - $code
 echo "code_diff = $&code_diff"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -131,6 +131,7 @@ echo "cmp_hold_errors = $&hold_errors"
 echo "cmp_delay_ns = $&delay_ns"
 echo "cmp_offset_mv = $&offset_mv"
 echo "cmp_static_ua = $&static_ua"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

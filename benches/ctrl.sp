@@ -88,6 +88,7 @@ end
 meas tran g find v(gsel5) at=14u
 let gsel_errors = gsel_errors + (g lt half)
 echo "gsel_errors = $&gsel_errors"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

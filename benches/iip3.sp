@@ -30,5 +30,6 @@ linearize v(out) v(src)
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.data v(out) v(src)
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Counts the instances of M1 and of its bias diode in the lna_core netlist.
+"""Counts the instances of M1 and of its bias diode in the simulated lna_core netlist.
 
-M1 is every NMOS with its gate on g1 and its source on s1. The diode is every
+M1 is every NMOS with its gate on g1 and a terminal on s1. The diode is every
 NMOS of M1's geometry whose gate is on ilna1, the top of the diode stack.
 Both must be repeated instances of one device, because the kit draws length
-mismatch for each instance and not for each finger. An extraction lists every
-finger as a device and may name either end of a finger its source.
+mismatch for each instance and not for each finger. Every device line is one
+instance with one draw, whatever its finger count (ng) or multiplier (m). The
+simulated extraction merges fingers only within one drawn transistor, and
+Magic may name either end of a device its source.
 """
 import os
 import re
@@ -80,9 +82,7 @@ def count(text):
         raise NetlistError(f"M1 instances differ in size: {sorted(shapes)}")
     shape = shapes.pop()
     diode = [d for d in nmos if d["gate"] == net["ilna1"] and d["shape"] == shape]
-    multiplier = int(float(shape[3]))
-    return {"m1_instances": len(first) if multiplier == 1 else 1,
-            "m1_diode_instances": len(diode) if multiplier == 1 else 1}
+    return {"m1_instances": len(first), "m1_diode_instances": len(diode)}
 
 
 def main(argv):

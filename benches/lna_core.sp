@@ -17,7 +17,7 @@ xload out 0 mixer_load
 xdut vdd 0 rf_in lg_in g1 s1 d1 out ilna1 ilna2 icas lna_core
 xlg lg_in g1 coil ind=6.2n
 xls s1 0 coil ind=1.4n
-xld1 vdd d1 coil ind=4n
+xld1 vdd d1 coil ind=8n
 xld2 vdd out coil ind=5n
 
 .control

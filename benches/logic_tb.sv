@@ -2,7 +2,7 @@
 
 module logic_tb;
 
-  localparam int BASE_UNITS = 40;
+  localparam int BASE_UNITS = 30;
   localparam logic [5:0] TYPICAL_CODE = 6'd22;
   localparam int LAST_EDGE = 10;
   localparam int MAX_EDGES = 12;

@@ -107,5 +107,6 @@ echo "supply_ma = $supply_value"
 echo "gain_max_cross_db = $gain_cross_value"
 echo "nf_cross_db = $nf_cross_value"
 echo "stage1_cross_ma = $stage1_cross_value"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -70,5 +70,6 @@ echo "mu_step7 = $mu_values[2]"
 echo "mu_cross = $&mu_cross"
 echo "mu_step0_ghz = $worst_values[1]"
 echo "mu_step7_ghz = $worst_values[2]"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

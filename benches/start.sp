@@ -126,5 +126,6 @@ echo "settle_us = $&settle"
 echo "start_final_err_pct = $&final_err"
 echo "ilna1_settle_us = $&settle_lna"
 echo "ibias_core_ua = $&final_ua"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

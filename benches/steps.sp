@@ -81,5 +81,6 @@ end
 echo "s11_worst_db = $s11_worst"
 echo "step_min_db = $drop_min"
 echo "step_max_db = $drop_max"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -59,5 +59,6 @@ if top_done gt 0.5
   set wr_vecnames
   wrdata top.data v(rf_out) v(rf_src)
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

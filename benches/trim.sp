@@ -58,10 +58,10 @@ destroy $run
 let irep = vector(64)
 let ilna = vector(64)
 let code = 0
-while code < 64
+while code lt 64
   let bits = code
   let k = 0
-  while k < 6
+  while k lt 6
     let bit = bits - 2 * floor(bits / 2)
     let level = bit * vhigh
     alter vt$&k dc = $&level
@@ -98,7 +98,7 @@ while code < 64
 end
 
 * replica current and copy ratio at three codes
-let base = 40
+let base = 30
 let ratio0 = ilna[0] / irep[0] / (200 * (base + 0.5) / base) - 1
 let ratio22 = ilna[22] / irep[22] / (200 * (base + 22.5) / (base + 22)) - 1
 let ratio63 = ilna[63] / irep[63] / (200 * (base + 63.5) / (base + 63)) - 1
@@ -120,12 +120,12 @@ let unit = (ilna[63] - ilna[0]) / 63
 let step_min = 10
 let step_max = -10
 let code = 0
-while code < 63
+while code lt 63
   let step = (ilna[code + 1] - ilna[code]) / unit
-  if step < step_min
+  if step lt step_min
     let step_min = step
   end
-  if step > step_max
+  if step gt step_max
     let step_max = step
   end
   let code = code + 1
@@ -136,20 +136,20 @@ echo "step_max_lsb = $&step_max"
 * code where the replica reaches the 10 uA reference
 let trip = -1
 let code = 0
-while code < 63
-  if trip < 0
-    if irep[code + 1] >= 10u
-      if irep[code] < 10u
+while code lt 63
+  if trip lt 0
+    if irep[code + 1] ge 10u
+      if irep[code] lt 10u
         let trip = code + (10u - irep[code]) / (irep[code + 1] - irep[code])
       end
     end
   end
   let code = code + 1
 end
-if irep[0] >= 10u
+if irep[0] ge 10u
   let trip = 0
 end
-if irep[63] < 10u
+if irep[63] lt 10u
   let trip = 63
 end
 echo "trip_code = $&trip"

@@ -6,16 +6,10 @@ lsupply supply sl 1n
 rsupply sl vdd 0.5
 vlogic vhi 0 {vdd}
 
+* bias_core as in coulna_analog, so pbias and pcas follow the corner
+.include $ROOT/build/xschem/bias_core.spice
+xbias vdd 0 pbias pcas bias_core
 xtrim vdd 0 pbias pcas t5 t4 t3 t2 t1 t0 ref_en rep_en iref vref vrep ilna1 ilna2 icas trim_mirror
-
-* pbias from a diode of trim unit fingers, as in bias_core
-* 114 uA is what the bias_core diode carries in the tt run of the trim bench at code 22
-ibias pbias 0 114u
-xdiode pbias pbias vdd vdd sg13_lv_pmos w=101.25u l=8u ng=27 as=19.8p ad=19.8p ps=115.56u pd=115.56u
-
-* pcas 47 mV under pbias, its offset in that same run, behind the output resistance of a diode stack
-vpcas pcass pbias -47m
-rpcas pcass pcas 10k
 
 * code and enables, from logic-level sources with their output resistance
 vt5 t5s 0 0
@@ -61,12 +55,12 @@ destroy $run
 * search from the top bit: a bit is kept while the replica is short of 25 x iref (vrep under vref)
 let code = 0
 let k = 5
-while k >= 0
+while k ge 0
   let weight = 2 ^ k
   let trial = code + weight
   let bits = trial
   let j = 0
-  while j < 6
+  while j lt 6
     let bit = bits - 2 * floor(bits / 2)
     let level = bit * vhigh
     alter vt$&j dc = $&level
@@ -78,7 +72,7 @@ while k >= 0
   setplot $keep
   let vrep_now = {$run}.v(vrep)
   let vref_now = {$run}.v(vref)
-  if vrep_now < vref_now
+  if vrep_now lt vref_now
     let code = trial
   end
   destroy $run
@@ -88,7 +82,7 @@ end
 * the found code, and the copy ratio there
 let bits = code
 let j = 0
-while j < 6
+while j lt 6
   let bit = bits - 2 * floor(bits / 2)
   let level = bit * vhigh
   alter vt$&j dc = $&level
@@ -100,7 +94,7 @@ set run = $curplot
 setplot $keep
 let irep = 25 * {$run}.i(vmref) * {$run}.v(vrep) / {$run}.v(vref)
 let ilna = {$run}.i(vm1)
-let ideal = 8 * (40 + code + 0.5) / (40 + code)
+let ideal = 8 * (30 + code + 0.5) / (30 + code)
 let err = (ilna / irep / ideal - 1) * 100
 let irep_ua = irep * 1e6
 let ilna_ma = ilna * 1e3

@@ -50,16 +50,53 @@ Operation
 
 The microcontroller powers the supply, starts clk, turns iref on and releases rst_n. coulna_ctrl waits two rising edges for the bias and the reference node to settle and sets the MSB trial on the third edge. The comparator fires on each falling edge, half a period after the trim changed. A bit is kept when cmp is high, which means the replica current is below the reference. The MSB is decided on the fifth edge and the last bit on the tenth, where done rises. At done the reference and replica switches open, the comparator clock stops and the code holds until the next reset. A search that ends at code 0 or 63 means a missing or wrong reference, so cal_ok stays low and the trim takes the typical code 22.
 
-The trim sets B + code units of the bias_core current in three copies, with B = 40. Every copy is made of one unit finger (sg13_lv_pmos, 3.75 by 8 um), which the pbias diode also uses. The replica copy has one finger per unit and runs at 25 times iref at the trip point. It feeds R_rep, which is the same five rppd units as R_ref but in parallel instead of in series, so vrep equals vref when the replica is 25 times the reference. The first LNA copy has eight fingers per unit and an extra half unit, so that the search rounds to the nearest code, and feeds M1's diode at 200 times iref. The second copy has one finger per unit and feeds the stage-2 diode. During the search every unselected unit is steered into a dump node held near the output's voltage, so a code step does not kick pbias, and at done the dump switches open. The comparator sees the reference and replica nodes through two equal sections of 20 kohm and 0.5 pF, so its kickback is common mode whatever loads the iref pin.
+The trim sets B + code units of the bias_core current in three copies, with B = 30, so the code spans 30 to 93 units (3.1 to 1) against the 2.35 to 1 that bias_core's spread over the corners needs. bias_core's resistor (rppd, 35.5 um) sets the unit current so that the range is centred on the corners. Every copy is made of one unit finger (sg13_lv_pmos, 3.75 by 8 um), which the pbias diode also uses. The replica copy has one finger per unit and runs at 25 times iref at the trip point. It feeds R_rep, which is the same five rppd units as R_ref but in parallel instead of in series, so vrep equals vref when the replica is 25 times the reference. The first LNA copy has eight fingers per unit and an extra half unit, so that the search rounds to the nearest code, and feeds M1's diode at 200 times iref. The second copy has one finger per unit and feeds the stage-2 diode. During the search every unselected unit is steered into a dump node held near the output's voltage, so a code step does not kick pbias, and at done the dump switches open. The comparator sees the reference and replica nodes through two equal sections of 20 kohm and 0.5 pF, so its kickback is common mode whatever loads the iref pin.
 
 rst_n must stay low for at least 1.2 us after the supply has reached its level, which gives bias_core and the 380 pF of unit gates on pbias time to settle. The benches ramp the supply in 1 us and release rst_n 1.2 us later.
 
 The gain step drives one of eight taps of the gain ladder onto the gate of the gain device, which shunts tank 1 through a cap_cmim DC block.
 
+Amplifier
+---------
+
+Stage 1 is M1 (eight instances of 17.5/0.35 um in 7 fingers) with Lg (6.2 nH) and Ls (1.4 nH), the cascode M2 and tank 1. Tank 1 is an 8 nH coil with Ct1 (12.4 um square) and the capacitance of the drain, the gain device and the stage-2 input. It is loaded by the coil's own loss and by no damping resistor, so most of the gain is made in stage 1 and the noise of the later stages is referred to the input through it. Cex (11.5 um square, about 0.2 pF) sits between M1's gate and source and sets the input's real part with Ls. Stage 2 is M3 (three instances of 10/0.13 um) with the cascode M4 (30/0.13 um) and tank 2 (5 nH with its damping rppd), and it runs at about 0.75 mA, three times the current of its diode. The coils are lumped models with Q = 10 at 2.44 GHz outside the drawn core.
+
+``make noise-table`` runs the noise deck (benches/noise.sp, with the port resistor noiseless) at tt and ss_hot on the extracted core and benches/noise_table.py groups ngspice's noise summary by part. ngspice prints each contribution as an rms value, so the shares below are of the squared contributions and add up to the added noise (F - 1). The run was made outside CI on commit 7c7fd8a, with lna_core and gain_device simulated from their merged extraction, and gave NF 2.11 dB at tt and 2.93 dB at ss_hot, the same as the rf bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt (%)
+     - ss_hot (%)
+   * - Lg coil loss
+     - 32.2
+     - 30.4
+   * - M1
+     - 43.0
+     - 43.5
+   * - Ld1 coil loss
+     - 7.4
+     - 9.2
+   * - M2
+     - 6.2
+     - 6.4
+   * - M3
+     - 2.1
+     - 2.1
+   * - Ls coil loss
+     - 5.1
+     - 4.7
+   * - every other device (Ld2, Rq2, Rg1, M4, the gain device and the bias parts)
+     - 4.1
+     - 3.8
+
+Before this design tank 1 was a 4 nH coil damped by a 444 ohm rppd and stage 2 ran at 2 mA. The damping resistor then gave 16 % of the added noise and Ld1 11 %, and NF was 3.02 dB at tt and 4.22 dB at ss_hot (sign-off run of commit ea64a4d).
+
 Performance
 -----------
 
-The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.ci/run`` on a fresh clone of commit ea64a4d, with the three drawn cells extracted together and the other cells on their schematics. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient, with 3 pF on the iref pin. The model figures compare the real-number model, fitted at the corner from block runs on the same extracted cells, with the transistors of the same run.
+The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.ci/run`` on a fresh clone of commit 9a3b445, with the three drawn cells simulated from their merged extraction and the other cells on their schematics. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient, with 3 pF on the iref pin. The model figures compare the real-number model, fitted at the corner from block runs on the same extracted cells, with the transistors of the same run. 10 of the 44 cal transients of that run (ff_cold, ff_cold sample 2, ff_cold sample 5, ff_cold sample 7, ff_cold sample 8, ss_hot sample 3, ss_hot sample 5, ss_hot sample 7, ss_hot sample 9, tt sample 2) stopped with "timestep too small" and gave no figure, so the cal rows stand in signoff/pending and their cells give the runs that finished.
 
 .. list-table::
    :header-rows: 1
@@ -71,104 +108,110 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.
      - ss_cold
      - ff_cold
    * - Gain at 2.44 GHz, step 0, extracted (dB)
-     - at least 18
-     - 29.63
-     - 26.26
-     - 32.90
-     - 31.68
+     - at least 18 (21, project's own)
+     - 33.28
+     - 31.58
+     - 39.63
+     - 33.08
    * - NF at step 0, extracted (dB)
-     - at most 4.5 (3.5 at tt, stretch)
-     - 3.02
-     - 4.22
-     - 2.02
-     - 1.98
+     - at most 4.5 (3.5 at tt, stretch; project's own 3.5, and 2.5 at tt)
+     - 2.11
+     - 2.93
+     - 1.37
+     - 1.38
    * - S11, 2.40 to 2.48 GHz, worst of steps 0 and 7, extracted (dB)
-     - at most -8
-     - -17.20
-     - -14.85
-     - -15.38
-     - -20.95
+     - at most -8 (-12, project's own)
+     - -14.44
+     - -15.79
+     - -15.84
+     - -13.71
    * - Gain range, step 0 less step 7, extracted (dB)
-     - at least 10
-     - 17.99
-     - 17.58
-     - 19.43
-     - 17.35
+     - at least 10 (15, project's own)
+     - 16.87
+     - 16.48
+     - 21.19
+     - 16.33
    * - S11 at every gain step, extracted (dB)
      - at most -8 (project's own)
-     - -17.20
-     - -14.85
-     - -15.38
-     - -20.95
+     - -14.44
+     - -15.79
+     - -15.84
+     - -13.71
    * - Drop in gain from one step to the next, extracted (dB)
      - 1 to 4 (project's own)
-     - 2.29 to 2.99
-     - 1.81 to 3.27
-     - 2.38 to 3.12
-     - 1.87 to 2.92
+     - 2.09 to 2.61
+     - 2.16 to 2.61
+     - 2.58 to 3.62
+     - 1.50 to 2.65
    * - First-stage current against 200 x iref, 10 mismatch samples (%)
      - within 5
-     - -1.70 to 1.07
-     - -1.29 to 0.32
-     - -1.37 to 0.25
-     - -1.22 to 1.41
+     - -1.67 to +0.49 (1 of 10 stopped)
+     - -1.38 to +0.33 (4 of 10 stopped)
+     - -2.12 to +0.88
+     - -0.41 to +2.06 (4 of 10 stopped)
    * - Calibration, rising clock edges to done
      - at most 12
      - 10
      - 10
      - 10
-     - 10
+     - stopped
    * - Transient code less operating-point code, 10 samples (LSB)
      - within 1 (project's own)
+     - -1 to 0 (1 of 10 stopped)
+     - -1 to 0 (4 of 10 stopped)
      - -1 to 0
-     - -1 to 0
-     - -1 to 0
-     - -1 to 0
+     - -1 to 0 (4 of 10 stopped)
+   * - Transient code's distance from either end, 10 samples
+     - at least 4 (project's own)
+     - 22 (1 of 10 stopped)
+     - 26 (4 of 10 stopped)
+     - 9
+     - 24 (4 of 10 stopped)
    * - Gain in one transient after calibration (dB)
      - at least 18
-     - 29.30
-     - 25.93
-     - 32.76
-     - 31.41
+     - 32.89
+     - 31.34
+     - 39.34
+     - 32.92
    * - Least mu, 0.1 to 20 GHz
      - at least 1
-     - 1.0176
-     - 1.0130
-     - 1.0126
-     - 1.0230
+     - 1.0197
+     - 1.0144
+     - 1.0141
+     - 1.0261
    * - Bias start-up, 1 us supply ramp (us)
      - at most 2
-     - 0.65
-     - 1.09
-     - 1.08
-     - 0.06
+     - 0.60
+     - 0.98
+     - 1.07
+     - 0.05
    * - Model gain less transistor gain, step 0 (dB)
      - within 1
-     - +0.05
-     - -0.03
-     - +0.09
-     - +0.14
+     - +0.01
+     - -0.02
+     - +0.15
+     - +0.01
    * - Model less transistors, worst of the eight steps (dB)
      - within 1 (project's own)
-     - +0.05
-     - -0.09
-     - +0.09
-     - +0.14
+     - -0.03
+     - -0.08
+     - +0.15
+     - +0.04
    * - Model's own gain, step 0 (dB)
      - at least 18 (project's own)
-     - 29.68
-     - 26.22
-     - 33.00
-     - 31.82
+     - 33.29
+     - 31.55
+     - 39.78
+     - 33.08
 
-At tt the supply power after calibration is 8.18 mW against 10 mW, and IIP3 at step 7 is +1.06 dBm against a stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 17 to 20 us after power-up, against the reference current measured while it was lent.
+At tt the supply power after calibration is 6.62 mW against the specification's 10 mW and the project's 7.0 mW. IIP3 at step 7 is -12.16 dBm, which misses the specification's stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. It was +1.06 dBm before tank 1 lost its damping resistor, because d1 now carries about 11 dB more signal at step 7 while the gain device sits in moderate inversion at tap 7. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 17 to 20 us after power-up, against the reference current measured while it was lent.
 
 The coils are lumped models with Q = 10 at 2.44 GHz and 27 C. Their series resistance carries the TopMetal2 sheet-resistance coefficient of 3800 ppm/K from the kit's process specification (rev. 1.2, section 2.13), so gain and NF are lower at the hot corners and higher at the cold ones than with a resistance that holds its value.
 
 Gain steps
 ----------
 
-The gain step drives one tap of the gain ladder onto the gate of the gain device. The ladder string is fed by a PMOS peaking current source whose drop resistor is mostly rsil, so its current barely follows the supply and rises with temperature, which is what the device's on-resistance needs for even steps. S11 moves by at most 0.81 dB over the eight steps (ss_cold) and by 0.18 to 0.75 dB at the other corners, because the gain device loads tank 1 and not the input. The table gives the steps bench's gain (dB) at 2.44 GHz at each step on the extracted core, from the sign-off run of commit ea64a4d. The plots are from the steps bench in ``make plots`` on the tree of commit 42e79bf, whose circuit and benches are those of ea64a4d, and show tt and ss_hot, the corner with the worst S11.
+The gain step drives one tap of the gain ladder onto the gate of the gain device. Step 0 holds the gate at vss and steps 1 to 7 take seven taps of the string, so step 7 no longer connects the gate to vdd. The ladder string is fed by a PMOS peaking current source whose drop resistor is mostly rsil, so its current barely follows the supply and rises with temperature, which is what the device's on-resistance needs for even steps. S11 stays at or below -13.7 dB at every step and corner, because the gain device loads tank 1 and not the input. The table gives the steps bench's gain (dB) at 2.44 GHz at each step on the extracted core, from the sign-off run of commit 9a3b445. The plots below are from ``make plots`` on the tree of commit 42e79bf and show the earlier design (tank 1 damped, six taps). They have not been drawn again for this design.
 
 .. list-table::
    :header-rows: 1
@@ -183,49 +226,47 @@ The gain step drives one tap of the gain ladder onto the gate of the gain device
      - 6
      - 7
    * - tt
-     - 29.63
-     - 27.22
-     - 24.71
-     - 22.01
-     - 19.02
-     - 16.73
-     - 14.21
-     - 11.64
+     - 33.28
+     - 31.19
+     - 28.93
+     - 26.55
+     - 24.03
+     - 21.52
+     - 19.01
+     - 16.40
    * - ss_hot
-     - 26.26
-     - 24.44
-     - 22.40
-     - 19.98
-     - 17.10
-     - 14.75
-     - 11.95
-     - 8.68
+     - 31.58
+     - 29.29
+     - 27.13
+     - 24.92
+     - 22.55
+     - 20.15
+     - 17.71
+     - 15.10
    * - ss_cold
-     - 32.90
-     - 30.52
-     - 27.70
-     - 24.77
-     - 21.66
-     - 19.27
-     - 16.54
-     - 13.47
+     - 39.63
+     - 36.39
+     - 32.77
+     - 29.46
+     - 26.37
+     - 23.60
+     - 21.02
+     - 18.45
    * - ff_cold
-     - 31.68
-     - 28.76
-     - 25.90
-     - 23.12
-     - 20.29
-     - 18.26
-     - 16.19
-     - 14.32
-
-
+     - 33.08
+     - 31.58
+     - 29.33
+     - 26.80
+     - 24.15
+     - 21.62
+     - 19.19
+     - 16.74
 
 .. image:: gain_steps.png
 
 .. image:: s11_steps.png
 
-The noise figure at step 0 over the band, extracted, at tt and ss_hot (rf bench in the same ``make plots`` run):
+The noise figure at step 0 over the band at tt and ss_hot, from the same ``make plots`` run and therefore of the earlier design (3.02 dB at tt then, 2.11 dB now):
 
 .. image:: noise_figure.png
 
@@ -233,7 +274,7 @@ The noise figure at step 0 over the band, extracted, at tt and ss_hot (rf bench 
 Real-number model
 -----------------
 
-model/coulna_model.sv is a real-number model of coulna_analog for the microcontroller's chip simulations. It takes every parameter from a file named by ``+coulna_parameters=FILE`` and stops without one, or when a parameter is missing, doubled, unknown or not a number. The model bench fits one file for each corner from block runs of the extracted cells (model/parameters/tt.txt, ss_hot.txt, ss_cold.txt and ff_cold.txt, generated by benches/model.sh), and the sign-off holds each committed file equal to the one fitted in CI. The model covers the calibration, the first-stage current and the gain at all eight steps. Its figures are in the table above. The tank 1 damping fault, with the damping resistor a decade low, takes the model's own gain to 13.1 dB at ss_hot (model bench on a patched copy of commit 1cabc77), so the model's figure follows a circuit fault.
+model/coulna_model.sv is a real-number model of coulna_analog for the microcontroller's chip simulations. It takes every parameter from a file named by ``+coulna_parameters=FILE`` and stops without one, or when a parameter is missing, doubled, unknown or not a number. The model bench fits one file for each corner from block runs of the extracted cells (model/parameters/tt.txt, ss_hot.txt, ss_cold.txt and ff_cold.txt, generated by benches/model.sh), and the sign-off holds each committed file equal to the one fitted in CI. The model covers the calibration, the first-stage current and the gain at all eight steps. Its figures are in the table above. The planted tank 1 fault draws Ct1 22.4 um a side where 12.4 um is meant, which tunes tank 1 near 1.75 GHz. On a patched copy it took the transistors' gain to 13.31 dB and the model's own gain to 13.23 dB at ss_hot (rf and model benches on the rebalanced core), and the sign-off run fails gain_max and model_gain_max with it, so the model's figure follows a circuit fault.
 
 Layout
 ------
@@ -252,15 +293,55 @@ The LNA core, the trim mirror and the gain device are drawn in Magic Tcl (layout
      - M1 and its diode, 8 instances each, interdigitated in one common-centroid row between shorted dummies, inside a substrate-tie ring, with equal source buses to s1 and to the ballast
      - gain at least 18 dB and S11 at most -8 dB with the coils and bench bias currents
    * - trim_mirror
-     - 267.9 x 500.9
-     - 1,039 unit fingers in a 20 by 53 array, each copy and bit placed point-symmetric about the centre, dummies round the array, R_ref and R_rep units interdigitated between dummies
+     - 267.9 x 474.5
+     - the unit fingers in 49 rows, 24 point-mirrored pairs of rows about a centre row, so each copy and bit is point-symmetric about the centre, with dummies round the array and R_ref and R_rep units interdigitated between dummies
      - first LNA copy over the replica within 1 % of its ratio at the trip code
    * - gain_device
      - 44.1 x 63.0
      - none needed
      - series resistance at step 7 at most 40 ohm, parallel resistance at step 0 at least 20 kohm
 
-Magic's extraction of trim_mirror lists every finger as a device (3,049 devices, ``signoff extract signoff/trim_mirror.toml trim_mirror -D merged=``), and a whole-circuit cal transient at ss_cold with every finger took about 13 times as long as with the fingers grouped (the timing runs that the README describes). trim_mirror is therefore simulated from the project's own extraction, in which layout/merge_fingers.py merges Magic's parallel fingers into one device of summed width and finger count (118 transistors). The kit scales threshold and mobility mismatch with the device's whole area, so the merged device keeps the statistics of its fingers. lna_core and gain_device are simulated from Magic's extraction as it stands.
+Magic's extraction lists every finger as a device (2,843 transistors in trim_mirror, 206 in lna_core and 16 in gain_device). Every bench simulates the project's own extraction instead (build/merged/, made by mk/merged.mk), in which layout/merge_fingers.py merges Magic's parallel fingers into one device of summed width, finger count and junction areas. In lna_core and gain_device it joins only the fingers of one drawn transistor, found as one diffusion region of the flat layout, so lna_core keeps 32 transistors with M1 and its diode 8 each, and each instance keeps its own mismatch draw. In trim_mirror it joins every finger between the same nets (118 transistors). The kit scales threshold and mobility mismatch with the device's whole area, so a merged device keeps the statistics of its fingers. The kit divides the outer fringe capacitance per width by the finger count, so a finger written as a device of its own carries the fringe of a whole one-finger transistor, about 15 % more gate capacitance on M1. The merged netlist gives each transistor its finger count, as the schematic does.
+
+Magic writes the body of every rppd and rsil as a net of its own that touches neither terminal, because the kit's extraction rules make the resistor layer a conductor with area and perimeter capacitance while the device's terminals are the contact heads. signoff ties each such net to ground through 1e15 ohm, so the body's capacitance to the substrate and its neighbours is lost to the real nets. The drawing is not at fault, since every resistor of the kit's generator shows it. The capacitance lost per resistor, read from Magic's extraction of each cell (build/magic_extracted/), is below. In the circuit about half of it would load each terminal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Resistor
+     - Terminals
+     - Body capacitance (fF)
+   * - lna_core
+     - Rg1, Rg3 (rppd, 0.5 by 38 um)
+     - ilna1 to g1, ilna2 to g3
+     - 5.2, 5.3
+   * - lna_core
+     - Rq2 (rppd, 2 by 2.3 um)
+     - rf_out to vdd
+     - 1.0
+   * - lna_core
+     - Rbal (rsil, 20 by 4.8 um)
+     - ballast to vss
+     - 13.1
+   * - gain_device
+     - Rgate (rppd, 0.5 by 19 um)
+     - vctrl to the gate
+     - 3.1
+   * - gain_device
+     - Rdc, two halves (rppd, 0.5 by 48 um)
+     - the M_vg drain to vss
+     - 7.8, 8.0
+   * - trim_mirror
+     - R_ref and R_rep units and their two dummies (rppd, 1 by 19.4 um)
+     - the reference and replica nodes
+     - 4.4 to 4.5 each
+   * - trim_mirror
+     - Riref, Rirep (rppd, 1 by 76.7 um)
+     - the reference and replica nodes to the comparator inputs
+     - 16.7, 16.8
+
+The only RF nets among these are g1 (about 2.6 fF against some 0.55 pF on the node), rf_out (0.5 fF) and the gain device's drain node (about 8 fF behind the 2 pF block), each under 1 % of its net. No bench has been run with the body capacitance put back on the terminals.
 
 The layouts below are drawn by layout/plot_layout.py from the built GDS (``make layout-plots``).
 
@@ -273,12 +354,12 @@ The layouts below are drawn by layout/plot_layout.py from the built GDS (``make 
 Calibration
 -----------
 
-The power-up calibration at tt, from the nominal cal run in ``make plots`` on commit 42e79bf (whole circuit, extracted cells, no mismatch): the SAR search sets one bit a clock, the replica node vrep is compared with vref, and M1's current settles at 2 mA once done rises.
+The power-up calibration at tt, from the nominal cal run in ``make plots`` on commit 42e79bf (whole circuit, extracted cells, no mismatch, the earlier design with B = 40): the SAR search sets one bit a clock, the replica node vrep is compared with vref, and M1's current settles at 2 mA once done rises.
 
 .. image:: calibration.png
 
 
-``make first-stage`` runs the cal bench with 20 mismatch samples at every corner of the specification and at ff_hot_high (ff, 85 C, 1.32 V, fast passives), outside CI, and benches/first_stage.py gives the statistics below, on the extracted core. The four corners of the specification were run on commit fd868a8 with the coil coefficient of 42e79bf added, and ff_hot_high on the tree of 42e79bf. The changes between the two (the gain ladder, the model and the wired schematics, whose netlists are unchanged) do not touch the bias or calibration path. Every sample is within the specification's 5 %, and 3 sigma about the mean is within 4 % at every corner.
+``make first-stage`` runs the cal bench with 20 mismatch samples at every corner of the specification and at ff_hot_high (ff, 85 C, 1.32 V, fast passives), outside CI, and benches/first_stage.py gives the statistics below, on the extracted core. The table is from the earlier design (B = 40, tank 1 damped, fingers not merged) and has not been run again on this one. The 10 samples of each corner in the sign-off run are in the Performance table, and those at ff_hot_high in the crossings section. The four corners of the specification were run on commit fd868a8 with the coil coefficient of 42e79bf added, and ff_hot_high on the tree of 42e79bf. The changes between the two (the gain ladder, the model and the wired schematics, whose netlists are unchanged) do not touch the bias or calibration path. Every sample is within the specification's 5 %, and 3 sigma about the mean is within 4 % at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +407,7 @@ The power-up calibration at tt, from the nominal cal run in ``make plots`` on co
 Calibration temperature
 -----------------------
 
-The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits (sign-off run of commit ea64a4d, extracted core; the stage-1 current is printed by the rf bench in its log).
+The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits (sign-off run of commit 9a3b445, extracted core; the stage-1 current is printed by the rf bench in its log).
 
 .. list-table::
    :header-rows: 1
@@ -339,35 +420,35 @@ The code is found once, at power-up, and the bias then follows the temperature o
      - NF (dB)
    * - tt, -40 C
      - tt, 27 C
-     - 2.51
-     - +25 %
-     - 31.52
-     - 2.80
+     - 2.49
+     - +24 %
+     - 35.01
+     - 2.01
    * - ss, 1.08 V, -40 C
      - ss_hot, 85 C
-     - 2.90
-     - +46 %
-     - 28.72
-     - 3.89
+     - 2.82
+     - +43 %
+     - 33.73
+     - 2.80
    * - ss, 1.08 V, 85 C
      - ss_cold, -40 C
-     - 1.35
-     - -32 %
-     - 29.40
-     - 2.39
+     - 1.39
+     - -30 %
+     - 36.41
+     - 1.53
    * - ff, 1.32 V, 85 C
      - ff_cold, -40 C
-     - 1.40
-     - -31 %
-     - 28.05
-     - 2.36
+     - 1.41
+     - -30 %
+     - 29.84
+     - 1.57
 
-The least mu over the same cases is 1.0123 (ss_cold).
+The least mu over the same cases is 1.0140 (ss_cold).
 
 Corners between the specification's
 -----------------------------------
 
-``make crossings`` runs the shortest bench of each analog block (start, trim, cmp, rf and stab) at four corners that lie between the specification's: ff_hot_low (fast transistors and passives, 1.08 V, 85 C), ss_bcs_hot (slow transistors with fast passives, 1.08 V, 85 C), ff_wcs_cold (fast transistors with slow passives, 1.32 V, -40 C) and ff_hot_high (fast transistors and passives, 1.32 V, 85 C). It also runs the cal bench with 10 mismatch samples at ff_hot_high, where the search trips lowest in the code range. The slow and cold crossing is the specification's own ss_cold corner. The figures below are from that run on commit 9165ac3, with lna_core, trim_mirror and gain_device extracted, outside CI. It came before the coil resistance's temperature coefficient and the present gain ladder, and it has not been run again on this design, so the hot crossings' gain and NF are expected to be lower than given here. Every figure then met the specification's limits.
+``make crossings`` runs the shortest bench of each analog block (start, trim, cmp, rf, steps and stab) at four corners that lie between the specification's: ff_hot_low (fast transistors and passives, 1.08 V, 85 C), ss_bcs_hot (slow transistors with fast passives, 1.08 V, 85 C), ff_wcs_cold (fast transistors with slow passives, 1.32 V, -40 C) and ff_hot_high (fast transistors and passives, 1.32 V, 85 C). It also runs the cal bench with 10 mismatch samples at ff_hot_high, where the search trips lowest in the code range. The slow and cold crossing is the specification's own ss_cold corner. The figures below are from that run outside CI on commit 1fd6a4b, whose circuit is that of 7c7fd8a, with lna_core, trim_mirror and gain_device simulated from their merged extraction. Every figure meets the specification's limits and the project's step rows.
 
 .. list-table::
    :header-rows: 1
@@ -378,59 +459,66 @@ Corners between the specification's
      - ff_wcs_cold
      - ff_hot_high
    * - Gain at step 0 (dB)
-     - 26.37
-     - 26.59
-     - 30.85
-     - 26.82
+     - 27.36
+     - 27.54
+     - 39.32
+     - 27.80
    * - NF at step 0 (dB)
-     - 3.85
-     - 3.79
-     - 2.32
-     - 3.79
+     - 2.98
+     - 2.96
+     - 1.37
+     - 2.94
    * - S11, worst of steps 0 and 7 (dB)
-     - -15.98
-     - -16.72
-     - -16.03
-     - -16.55
+     - -13.21
+     - -12.19
+     - -16.75
+     - -13.17
    * - Gain range (dB)
-     - 16.14
-     - 16.12
-     - 18.69
-     - 16.24
+     - 15.42
+     - 15.96
+     - 17.81
+     - 14.43
+   * - Drop from one step to the next (dB)
+     - 1.91 to 2.41
+     - 1.78 to 2.48
+     - 2.46 to 2.74
+     - 1.76 to 2.41
    * - Least mu
-     - 1.0214
-     - 1.0195
-     - 1.0158
-     - 1.0231
+     - 1.0238
+     - 1.0219
+     - 1.0176
+     - 1.0258
    * - Start-up, 1 us ramp (us)
-     - 0.18
-     - 1.02
-     - 0.01
-     - 0.06
+     - 0.15
+     - 0.89
+     - 0.02
+     - 0.04
    * - Trip code (trim bench)
-     - 10.4
-     - 15.3
-     - 41.0
-     - 5.5
+     - 12.7
+     - 20.6
+     - 37.6
+     - 8.1
    * - Comparator errors, decisions and reset half-period
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
 
-At ff_hot_high the 10 mismatch samples of the cal bench of that run ended at codes 4 to 7, with the first-stage current -0.83 to +3.05 % from its target (sigma 1.26 %). The present design's 20 samples at ff_hot_high are in the Calibration section. The steps bench at ff_hot_high (``signoff sim benches/crossings.toml steps --corner ff_hot_high``, with the present ladder but before the coil's temperature coefficient) gave steps of 1.99 to 2.70 dB. A small deck of the gain device on a model of tank 1 estimated a 4.3 dB top step at ff_wcs_cold, above the project's 4 dB, which the whole circuit has not been run to confirm.
+At ff_hot_high the 10 mismatch samples of the cal bench ended at codes 7 to 9, at least 7 from the bottom of the range, with the first-stage current -1.51 to +1.34 % from its target (sigma 0.95 %). The range at ff_hot_high (14.43 dB) is under the 15 dB that the project holds at the specification's corners. The top steps of 4.50 dB (ff with slow passives, 1.32 V, -40 C) and 4.01 dB (ss, 1.32 V, 85 C) that the earlier ladder gave are gone at ff_wcs_cold, where the largest step is now 2.74 dB. The ss corner at 1.32 V and 85 C is not one of the crossings and was not run.
 
 Known residuals
 ---------------
 
-The trim spans 40 to 103 units of the bias_core current, and the search finds code 23 at tt, 25 at ss_hot, 56 at ss_cold and 26 at ff_cold (rf bench, nominal). At ss_cold the 10 mismatch samples of the cal bench end at codes 54 to 61, so the top of the range is 2 codes from the highest sample. ff at 85 C and 1.32 V with fast passives trips at code 5.5 (crossing run below). A part that reaches either end runs at the typical code with cal_ok low.
+Some whole-circuit cal transients stop with "timestep too small" at the first clock edges after reset (2.0 or 2.5 us) and give no figure. In the sign-off run of commit 9a3b445, 10 of the 44 runs stopped (ff_cold, ff_cold sample 2, ff_cold sample 5, ff_cold sample 7, ff_cold sample 8, ss_hot sample 3, ss_hot sample 5, ss_hot sample 7, ss_hot sample 9, tt sample 2). The cause has not been found. Tolerances, step ceilings, a second-order gear method and gmin were tried (doc/failures.rst, "Samples stopped at the first clock edges after reset"), and the rows first_stage_current, cal_code_agreement, cal_code_headroom and cal_cycles stand in signoff/pending until every run finishes.
+
+The trim spans 30 to 93 units of the bias_core current. In the runs that finished, the search ends at codes 22 to 54, at least 9 codes from either end, and ff at 85 C and 1.32 V with fast passives ends at codes 7 to 9 (crossing run). A part that reaches either end runs at the typical code 22 with cal_ok low. The rounding error is half a unit over 30 + code, at most 0.96 % at the corners of the specification and about 1.4 % at ff_hot_high.
 
 The rsil ballast under the M1 diode (about 3100 ppm/K) follows the coil resistance that it copies (3800 ppm/K) within about 700 ppm/K, so a small systematic part of the first-stage error remains at the temperature extremes.
 
-The transient's code is 0 or 1 LSB below an operating-point search of the same instance, and never above it, over the 40 samples of the sign-off run. The comparator then decides a few tenths of an LSB on the low side, which the rows allow but no row measures.
+The transient's code is 0 or 1 LSB below an operating-point search of the same instance, and never above it, over the samples of the sign-off run that finished. The comparator then decides a few tenths of an LSB on the low side, which the rows allow but no row measures.
 
-The second LNA copy runs about 2.3 % low at code 63 at ss_hot (model bench), where its output (the stage-2 diode at 0.71 V) leaves the unit and its switch 0.37 V at 1.08 V. The search never holds code 63.
+The cascode-bias generator of the trim mirror is 28 unit fingers wide, so the second LNA copy keeps its law within the model bench's 2 % up to code 63 at ss_hot, where the larger unit current of B = 30 had taken it 3.6 % low with 20 fingers.
 
-The least mu lies at the top of the analysis range, near 20 GHz, where both ports are nearly lossless reactances. Its margin is 1.3 % at the slow corners.
+The least mu lies at the top of the analysis range, near 20 GHz, where both ports are nearly lossless reactances. Its margin is 1.4 % at the slow corners.
 
 The noise figure is from .noise with the coils' loss noise, and ngspice's devices are silent in transient, so the whole-circuit transient says nothing about noise.

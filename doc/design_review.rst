@@ -205,3 +205,33 @@ A review of the first views of the drawn core (the schematics, the datasheet and
      - a designer cannot read the cells
      - lna_core, gain_device, gain_ladder, bias_core and the comparator are wired schematics with the signal from left to right, the supplies at the top and bottom and a size reason beside each device. Only trim_mirror, a regular array, is still typed out by xschem/bias_cells.py. Netgen found the four redrawn cells' netlists equal to the old ones (a unique match, with the same devices, nets and sizes), and their text is the same line for line.
      - LVS of lna_core and gain_device in their own sign-off runs, and every bench on the netlists.
+
+Review of the landing with every row met
+----------------------------------------
+
+A review of the landing in which every row of the specification was met on the drawn core measured its CI time, its noise contributions and its trim codes. Each case below was changed in the design, and the last column names what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 27
+     - A fresh clone's CI took 270 CPU minutes (49.7 minutes on 8 cores), about 2.3 hours on 2 cores against CI's 120 minutes. Each of the 44 cal transients took about 204 s, with every finger of lna_core and gain_device written by Magic as a device of its own and the transient at reltol 1e-4 with a 2 ns step ceiling.
+     - blocks CI on the smallest machine
+     - lna_core and gain_device are simulated from build/merged/, where layout/merge_fingers.py joins only the fingers of one drawn transistor, so M1 and its diode keep 8 devices each with their own mismatch draw. The cal transient runs at the default reltol with a 20 ns step ceiling, and its operating points keep reltol 1e-4. The codes of the 10 tt samples are unchanged and one cal run takes about 66 s of CPU.
+     - Rows first_stage_current and cal_code_agreement with 10 samples at every corner, rows m1_instances and m1_diode_instances, tools/cpu_table.py on the sign-off folder, and CI's wall time in the README.
+   * - 28
+     - NF at step 0 was 3.02 dB at tt and 4.22 dB at ss_hot, 0.28 dB inside the limit, while the gain ran 8 dB over it. About 40 % of the added noise entered after M1: Rq1 damped tank 1 to about 260 ohm (16 % of the added noise), Ld1's loss gave 11 % and a 2 mA stage 2 made the gain up again.
+     - risks nf
+     - Rq1 is removed and tank 1 is an 8 nH coil with Ct1, loaded by the coil's loss alone. Stage 2 runs at about 0.75 mA (3:1 with its diode), Cex is 11.5 um a side for the match, and the gain ladder is respaced with a seventh tap for step 7. Supply power after calibration falls with stage 2.
+     - Project rows nf_aim (3.5 dB at every corner), nf_aim_typical (2.5 dB at tt), gain_aim, s11_aim, range_aim and power_aim, and ``make noise-table`` for the contributions.
+   * - 29
+     - With 40 fixed units the trim spanned 2.58 to 1, against the 2.35 to 1 that bias_core's spread over the corners needs before mismatch. ss_cold tripped at codes 54 to 61 and ff_hot_high at 3 to 7, so a larger mismatch draw reaches code 63 and the typical code runs the first stage far low.
+     - blocks first_stage_current
+     - 30 fixed units (30 to 93, 3.1 to 1) with bias_core's resistor shortened to 35.5 um so the unit current re-centres the range, and the cascode-bias generator widened to 28 unit fingers so the second LNA copy keeps its law at code 63. Rounding costs at most 0.96 % at the corners of the specification.
+     - Project row cal_code_headroom (the transient's code at least 4 from either end, 10 samples at every corner), row first_stage_current, and the cal bench at ff_hot_high in ``make crossings``.

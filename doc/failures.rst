@@ -33,6 +33,12 @@ Resistor noise at the port
 Bench outputs flooded the figures
    A ``print all`` in an early rf deck printed every vector under a name, and each was judged as a figure. The decks now echo only the figures.
 
+Noise after the first stage
+   The noise figure was 3.02 dB at tt and 4.22 dB at ss_hot against a gain 8 dB over its limit. A hand run of the rf deck's noise analysis with ``print all`` (schematic core with wiring estimates, tt, commit 65a339f) put 16 % of the added noise in Rq1, 11 % in the Ld1 coil and 7 % in M3, all of it behind a stage-1 load damped to about 260 ohm and made up again by a 2 mA stage 2. Rq1 is removed, Ld1 is 8 nH (Ct1 12.4 um), and stage 2 runs at 0.75 mA (three M3 instances, 3:1 with MD3). The rf bench gives 2.14 dB at tt and 2.97 dB at ss_hot with 5.55 mA of supply current at tt (commit c74c0c5, extracted).
+
+Input match against the undamped tank
+   The first cut of the undamped tank 1 (Ct1 12.1 um, Cex unchanged at 13 um) gave S11 of -12.9 dB at step 0 (rf bench at tt, extracted), because the higher impedance at d1 lowers the real part of the input through M1's gate-drain capacitance to about 35 ohm. Tank 1 also resonated at 2.485 GHz on the extracted core. Cex is now 10 um (0.15 pF), which raises the real part to about 40 ohm, and Ct1 is 12.4 um. S11 is -16.3 dB at tt and -14.3 dB at ff_cold, the worst corner (rf bench, commit c74c0c5, extracted). Cex at 11 um with Lg at 6.0 nH gave -15.8 dB on the same core and was not kept.
+
 Calibration and logic
 ---------------------
 
@@ -102,6 +108,11 @@ Second LNA copy compressed at the top code
 Trim mirror extracted finger by finger
    A netlist of the resized mirror with every finger as its own device (2,860 devices) took 22.9 minutes for the cal bench at ss_cold on one core, against 1.8 minutes for the same bench with one device for each group of parallel fingers. The drawn mirror is simulated from the project's own extraction, in which layout/merge_fingers.py merges Magic's parallel fingers into summed width and finger count.
 
+Trim range too narrow for the spread over corners
+   With 40 fixed units the trim spanned 40 to 103 units (2.58 to 1), while the bias_core current needed 43 to 101 units over the corners and 10 mismatch samples (2.35 to 1). The cal bench ended at codes 54 to 61 at ss_cold and 3 to 7 at ff_hot_high (commit 65a339f), and the trim bench at 52.3 to 58.8 and 4.2 to 6.1, so a larger mismatch draw at a slow corner would have reached code 63 and fallen back to the typical code. The trim now has 30 fixed units (30 to 93 units, 3.1 to 1), and the core resistor went from 45.6 to 38 um (9.95 kohm), which raises the unit current by about 21 % and centres the range. MICAS went from 5 to 4 unit fingers, so icas stays near 21 uA. The cal bench now ends at codes 48 to 54 at ss_cold (10 samples) and 7 to 8 at ff_hot_high (9 of 10 samples, the tenth is the next note), commit 235b256. The rounding error at the bottom of the range grows from half a unit in 43 to half a unit in 37 (1.35 %) at ff_hot_high, while at the specification's corners the search holds 50 units or more.
+
+   The model bench at ss_hot then stopped on the second LNA copy, 3.1 % off its linear law at code 0 (commit 1e623ca), because it ran 3.6 % low at code 63 against code 0. The copy carries about the same 396 uA at code 63 as before, but each unit now carries 21 % more, so the units and their switches need more of the 0.37 V that the stage-2 diode leaves them. MPT, the triode device that sets the units' drain margin, went from 20 to 28 unit fingers, which brought the copy to 1.25 % low at code 63 in a hand run of the model bench's bias deck (24 fingers gave 2.0 %, at the fit's limit). The smaller source-drain voltage lowered the unit current by about 7 % (trim bench at ss_cold, 10 samples, 53.1 to 58.4), so the core resistor is now 35.5 um (9.3 kohm). The trim bench then trips at 23.0 at tt, 51.2 at ss_cold and 8.1 at ff_hot_high (nominal).
+
 Layout
 ------
 
@@ -125,6 +136,12 @@ Input match on the extracted gate net
 
 Bench current of the trim mirror alone
    The trim_mirror bench first fed its pbias diode with the whole 196 uA that bias_core draws, and the replica then exceeded 250 uA at code 0, so no trip code was found. The pbias diode of bias_core carries 114 uA at tt, and the bench now uses that.
+
+Fixed bias in the trim mirror bench
+   The trim_mirror bench fed its pbias diode with a fixed 114 uA and held pcas 47 mV under pbias, both from one tt run, so the copy ratio at the other corners was judged at the typical current density. It now instantiates bias_core, whose pbias and pcas follow the corner. Its control script also compared with ``<`` and ``>=``, which the note on comparisons above rules out, and the trim bench did the same in its loops. Both decks now use lt, le, gt and ge.
+
+Time step at a trim step at the fast hot crossing
+   With the 30-unit trim, mismatch sample 7 of the cal bench at ff_hot_high stopped with "timestep too small" at 8.016 us, 16 ns after a trim step, and gave no figure. The same deck run by hand with a largest step of 20 ns (``tran 2n 20u 0 20n``) ran through, with code 8, a code difference of 0 and a first-stage error of -0.44 %. The cal deck still runs without a largest step, so the row first_stage_current_fast_hot is not measured in that sample.
 
 Model
 -----
@@ -170,3 +187,21 @@ First step short on the whole circuit
 
 First stage at the fast hot crossing
    At ff_hot_high 16 cal samples gave a mean of +1.8 % and 3 sigma about the mean near 4.8 %. The coil model's series resistance held its value with temperature while the rsil ballast that copies it did not. The coil's series resistor now carries the TopMetal2 coefficient (3800 ppm/K), and 20 samples give 3.75 % (``make first-stage``). Gain and NF at ss_hot fell with it, to 26.26 dB and 4.22 dB (sign-off run of commit ea64a4d).
+
+Ladder taps on the undamped tank
+   With tank 1 undamped, the old ladder's first step dropped the gain by 5.5 to 8.1 dB and the range reached 28 to 32 dB (hand runs of the steps deck at the four corners, schematic core with wiring estimates), because each step now needs about four times the on-resistance. MREF is 9/0.13 in four fingers, which puts tap 1 about 50 mV lower, the string is respaced, and step 7 takes a new top tap instead of vdd. The steps bench gives drops of 2.07 to 3.67 dB and ranges of 16.1 to 21.5 dB (commit c74c0c5, extracted core, four corners).
+
+Linearity at step 7 after the rebalance
+   The iip3 bench at tt gives -11.9 dBm against the specification's stretch goal of -8 dBm (commit 8c56f5a, extracted core), where it gave +1.06 dBm before the rebalance. Tank 1 now carries about 11 dB more signal per volt at the input at step 7, and step 7 takes tap 7 (0.51 V at tt) instead of vdd, so M_vg works in moderate inversion with the larger swing on d1. A hand run of the same iip3 deck with Cc cut to 10 um, which lowers the swing at the M3 gate by about 3 dB, gave -13.6 dBm, so stage 2 is not what limits it. This has not been fixed. A stronger and more linear step 7 is held back by the 4 dB limit on one step, and less stage-1 gain costs noise figure.
+
+CI time
+-------
+
+Every finger of the drawn core simulated as a device
+   A fresh clone's CI took 49.7 minutes and 270 CPU minutes on 8 cores, three quarters of it in the 44 cal transients, which a 2-core machine with 120 minutes cannot hold. One cal run at tt took 202 s of CPU on an idle core, 191 s of it in the 20 us transient (20,681 time points, 54,848 iterations), and 87 % of that went into loading the device models (ngspice's rusage on the deck that signoff wrote, commit 65a339f). The time step sits at its 2 ns ceiling over most of the run and drops to a few ps for a few ns after every clock edge, while the tanks ring. Magic's extraction listed every finger as a device, 226 transistors in lna_core and 16 in gain_device out of 527 in the whole circuit. Both cells are now simulated from build/merged/, where layout/merge_fingers.py merges the fingers of each drawn transistor (one diffusion region of the flat layout) into one device of summed width, finger count and junction areas. lna_core keeps 37 transistors, M1 and its diode 8 each, and gain_device 1. The nominal cal run at tt then took 125 s in ngspice, with the same code and a first-stage error of 0.4352 % against 0.4348 % (cal at tt, commit eb44f1a, extracted). With the transient at the default reltol and a 20 ns step ceiling it took 66 s (5,764 time points), and the 10 tt samples kept every code and moved the first-stage error by at most 0.0001 % (cal at tt with 10 samples, commits 247e825 and b9fe60c, against eb44f1a with the old tolerances).
+
+Gate capacitance of a transistor written finger by finger
+   With the fingers merged, the rf bench kept every code and stage current but read 0.72 dB more maximum-step gain at tt (30.35 against 29.63 dB), 1.33 dB more at ss_hot, 1.42 dB more at ss_cold and 0.07 dB less at ff_cold, 0.12 to 0.30 dB less NF, an S11 from 5.3 dB better (ss_cold) to 2.3 dB worse (ff_cold, -18.65 dB), and 0.81 dB less gain range at ff_cold (16.55 dB) (rf at the four corners, commits 65a339f and eb44f1a, extracted). The kit divides the outer fringe capacitance per width (cfrw) by the finger count, so a finger that Magic writes as a device of its own carries the fringe of a whole one-finger transistor. One M1 instance of 7 fingers at 0.45 V gate bias had 47.3 fF of input capacitance at 2.44 GHz written as 7 devices and 41.3 fF written as one device with ng=7 (a small AC deck with pre_layout=0). The schematic, like the merged extraction, gives each transistor the kit's model with its finger count. The rebalanced core had been tuned on the finger-by-finger extraction, and on the merged one its S11 read -11.85 dB at tt and -11.30 dB at ff_cold, against the project's -12 dB aim (rf at the four corners, commit 98f3b08, extracted). Cex went from 10 to 11.5 um a side, which gives back about the 48 fF that the eight M1 instances lost, and the worst S11 is -13.71 dB (ff_cold) with NF 2.11 dB at tt and 2.93 dB at ss_hot (rf at the four corners, commit 1fd6a4b, extracted).
+
+Samples stopped at the first clock edges after reset
+   The first sign-off run on the merged design (``.ci/run`` on a fresh clone of commit 7c7fd8a) stopped 10 of the 44 cal transients with "timestep too small" at 2.0 or 2.5 us, the first clock edges after the supply ramp, at tt (one sample), ss_hot (four) and ff_cold (the nominal run and four samples). The transient ran at the default reltol with a 20 ns step ceiling. Going back to reltol 1e-4 stopped 8 of 33 runs at the same edges (cal at tt, ss_hot and ff_cold with 10 samples, commit 7c7fd8a with that change). Hand runs of the stopped ff_cold deck with no step ceiling, a 5 ns or a 50 ns ceiling or a second-order gear method stopped at 2.5 us as well, while the same deck with gmin raised from 1e-12 to 1e-10, or without rshunt, ran past it. A sign-off run with reltol 1e-4 and gmin 1e-10 (``.ci/run`` on a fresh clone of commit 19399b5) still stopped 7 of the 44 runs, six at 2.5 us and one at 10.5 us, and took 154 CPU minutes against 84, so the transient went back to the default reltol and the 20 ns ceiling. The cause is not found. The 33 runs of that sign-off run that finished gave first-stage errors of -2.12 to +2.06 %, code differences of -1 to 0 and codes at least 9 from either end. The rows that these runs feed stand in signoff/pending.

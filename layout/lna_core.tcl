@@ -198,42 +198,35 @@ stack 61 195 67 201 5 7
 rect metal7 20 170 40 190
 rect via6 21 171 39 189
 
-# gate-source capacitor, 13 um square for 0.25 pF
-cap Cex 200 119 13
+# gate-source capacitor, 11.5 um square for 0.2 pF
+cap Cex 200 119 11.5
 stack 194 113.5 206 115.0 3 5
 stack 208.5 124.0 212.5 127.5 3 7
 rect metal7 194 119 212.5 127.5
-rect via6 194.5 119.5 205.5 124.8
-rect metal5 195 104.5 205 112
+rect via6 196 119.5 204 123.5
+rect metal5 195 104.5 205 116
 stack 195 104.5 205 109.5 5 7
 
-# tank 1, Ct1 tunes L_d1 = 4 nH with the device and extracted wiring load
-# Cc is a 0.73 pF interstage block, about 8 x the M3 gate
-cap Ct1 96 157 22.1
+# tank 1, Ct1 tunes L_d1 = 8 nH with the device and extracted wiring load
+# Cc is a 0.73 pF interstage block, about 8 x the M3 gate and its wiring
+cap Ct1 96 157 12.4
 cap Cc 124 157 22
 stack 91.5 135.3 100.5 139.5 2 7
 rect metal7 91.5 135.3 100.5 146
 rect metal7 86 146 134 168
-rect via6 86.5 147 106.5 167.5
+rect via6 91 152 101 162
 rect via6 114 147 134 167.2
-rect metal5 87 168 93 202
-stack 87 198 93 202 5 6
-# 444 ohm, loaded Q of tank 1 near 4.6
-place Rq1 104 180 rppd w 2 l 3.146 bar 0 guard 0
-stack 102.7 172.5 105.3 175.5 2 7
-rect metal7 102.7 167 105.3 175.5
-rect metal2 103.6 175 104.4 178.4
-stack 102.7 181.6 105.3 184.2 2 6
-rect metal6 102.7 181.6 105.3 202
+rect metal5 93 161 99 202
+stack 93 198 99 202 5 6
 
-# stage 2, 8 x 10/0.13 for about 2 mA at 8:1 with MD3
-for {set k 0} {$k < 8} {incr k} {
+# stage 2, 3 x 10/0.13 for about 0.75 mA at 3:1 with MD3
+for {set k 0} {$k < 3} {incr k} {
     mos M3$k sg13_lv_nmos [expr {150 + 3 * $k}] 152 5 0.13 2
 }
 rect metal1 148.6 148.4 175.5 148.9
 tie 148.6 146.9 175.5 147.9
 rect metal1 148.6 147.9 175.5 148.4
-rect metal2 149.2 149.4 171.8 154.4
+rect metal2 149.2 149.4 157.8 154.4
 rect metal1 137.5 154.545 186.5 155.7
 rect metal5 135 153 141 157
 stack 137.5 153.5 140.5 156.5 1 5
@@ -241,8 +234,8 @@ stack 174 146.9 175.5 148.9 1 4
 rect metal4 174 102.5 175.5 148.9
 stack 174 102.6 175.5 105.4 3 4
 
-# cascode 80/0.13, same density as M3
-mos M4 sg13_lv_nmos 160.5 163 5 0.13 16
+# cascode 30/0.13, same density as M3
+mos M4 sg13_lv_nmos 157.95 163 5 0.13 6
 rect metal2 155 154.4 166 159.9
 stack 155 159.4 166 159.9 1 2
 stack 157 161 164 165 2 7
@@ -284,7 +277,7 @@ mos MCI sg13_lv_nmos 127 80 1.4 0.35 1
 mos MCM sg13_lv_nmos 132 80 1.4 0.35 1
 mos MC1 sg13_lv_nmos 137 80 4.2 0.35 1
 mos MC2 sg13_lv_nmos 142 80 3 0.13 1
-# MD3 is one M3 instance, MD4 one eighth of M4
+# MD3 is one M3 instance, MD4 one third of M4
 mos MD3 sg13_lv_nmos 148 80 5 0.13 2
 mos MD4 sg13_lv_nmos 154 80 5 0.13 2
 # 20/0.5 in 4 fingers, low saturation voltage under vcas at 1.08 V

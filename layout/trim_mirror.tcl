@@ -164,22 +164,27 @@ box 0 0 0 0
 # a segment is half a row of 10 units sharing one pair of switch gate lines
 # every segment holds 1 replica, 8 first-lna and 1 second-lna unit of one bit, or of the fixed units,
 # and its point image about the array centre is the other half of the mirrored row, reversed
-# row 26 is its own image and holds bit 0, icas and the odd fingers
-set rows 53
+# the centre row is its own image and holds bit 0, icas and the odd fingers
+# one pair of dummy segments (D) evens out the 30 fixed units
+set pairs 24
+set rows [expr {2 * $pairs + 1}]
+set centre_row $pairs
 set columns_count 20
 set pattern {lna1 lna1 lna1 lna1 rep lna2 lna1 lna1 lna1 lna1}
 set half {dummy dummy dummy dummy lna1 lna1 dummy dummy dummy dummy}
-set centre {dummy dummy icas icas lna1 lna1 lna1 lna1 icas rep lna2 dummy lna1 lna1 lna1 lna1 icas icas dummy dummy}
+set empty {dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy}
+set centre {dummy dummy icas icas lna1 lna1 lna1 lna1 dummy rep lna2 dummy lna1 lna1 lna1 lna1 icas icas dummy dummy}
 
 # segment pairs spread over the row pairs, each kind in proportion to its count
-set counts {5 16 4 8 3 4 2 2 1 1 F 20 H 1}
+set counts {5 16 4 8 3 4 2 2 1 1 F 15 H 1 D 1}
+set slot_count [expr {2 * $pairs}]
 set slots {}
 dict for {kind count} $counts { set placed($kind) 0 }
-for {set i 0} {$i < 52} {incr i} {
+for {set i 0} {$i < $slot_count} {incr i} {
     set best ""
     set lead -1e9
     dict for {kind count} $counts {
-        set due [expr {$count * ($i + 0.5) / 52.0 - $placed($kind)}]
+        set due [expr {$count * ($i + 0.5) / double($slot_count) - $placed($kind)}]
         if {$due > $lead} { set lead $due; set best $kind }
     }
     incr placed($best)
@@ -187,8 +192,12 @@ for {set i 0} {$i < 52} {incr i} {
 }
 
 proc segment_cells {kind reversed} {
-    global pattern half
-    set list [expr {$kind eq "H" ? $half : $pattern}]
+    global pattern half empty
+    switch $kind {
+        H { set list $half }
+        D { set list $empty }
+        default { set list $pattern }
+    }
     if {$reversed} { set list [lreverse $list] }
     set cells {}
     foreach copy $list {
@@ -207,7 +216,7 @@ for {set r 0} {$r < $rows} {incr r} {
     set kinds($r) {}
     set cells($r) {}
 }
-for {set p 0} {$p < 26} {incr p} {
+for {set p 0} {$p < $pairs} {incr p} {
     set a [lindex $slots [expr {2 * $p}]]
     set b [lindex $slots [expr {2 * $p + 1}]]
     set mirror [expr {$rows - 1 - $p}]
@@ -216,14 +225,14 @@ for {set p 0} {$p < 26} {incr p} {
     set kinds($mirror) [list $b $a]
     set cells($mirror) [concat [segment_cells $b 1] [segment_cells $a 1]]
 }
-set kinds(26) {0 0}
-set cells(26) {}
+set kinds($centre_row) {0 0}
+set cells($centre_row) {}
 foreach copy $centre {
-    lappend cells(26) [expr {$copy in {dummy icas} ? $copy : "bit_$copy"}]
+    lappend cells($centre_row) [expr {$copy in {dummy icas} ? $copy : "bit_$copy"}]
 }
 
 # row heights, with a tie row at the bottom, the top and between rows at symmetric gaps
-set gaps {4 9 14 19 24 29 34 39 44 49}
+set gaps {4 9 14 19 24 25 30 35 40 45}
 set y $tap_h
 for {set r -1} {$r <= $rows} {incr r} {
     if {$r in $gaps} {
@@ -274,6 +283,7 @@ proc bus_x {side n} {
 # switch gate lines of each segment on metal3, out to the side buses
 for {set r 0} {$r < $rows} {incr r} {
     foreach side {left right} kind $kinds($r) {
+        if {$kind eq "D"} continue
         if {$kind eq "F" || $kind eq "H"} {
             set lines [list pcas 1.35]
         } else {
@@ -307,6 +317,7 @@ proc node_x {side n} {
 set node_low $array_top
 for {set r 0} {$r < $rows} {incr r} {
     foreach side {left right} kind $kinds($r) {
+        if {$kind eq "D"} continue
         set suffix [expr {$kind in {F H} ? "" : $kind}]
         dict for {copy offset} $node_line {
             set n [lsearch $node_nets ${copy}_u$suffix]

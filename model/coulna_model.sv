@@ -21,7 +21,7 @@ module coulna_model (
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real CHARGE = 1.602176634e-19;
   localparam real KELVIN = 273.15;
-  localparam int  BASE_UNITS = 40;
+  localparam int  BASE_UNITS = 30;
 
   // beta multiplier, n UT ln(K) / R
   real slope_factor;

@@ -16,7 +16,7 @@ xcmp vdd vss ck cen vrep vref cmp_raw comparator
 xlna vdd vss rf_in lg_in g1 s1 d1 rf_out ilna1 ilna2 icas lna_core
 xlg lg_in g1 coil ind=6.2n
 xls s1 vss coil ind=1.4n
-xld1 vdd d1 coil ind=4n
+xld1 vdd d1 coil ind=8n
 xld2 vdd rf_out coil ind=5n
 
 * wiring from the lna_core ports to the coils and from rf_out to the mixer, estimates

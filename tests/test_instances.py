@@ -27,6 +27,12 @@ class Instances(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(figures(result.stdout), {"m1_instances": 16, "m1_diode_instances": 16})
 
+    def test_merged_extraction_counts_instances_not_fingers(self):
+        # 8 transistors of 7 fingers each for M1 and for its diode, drain and source swapped on half
+        result = run("lna_core_merged.spice")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures(result.stdout), {"m1_instances": 8, "m1_diode_instances": 8})
+
     def test_single_m1(self):
         got = figures(run("lna_core_single_m1.spice").stdout)
         self.assertEqual(got["m1_instances"], 1)
@@ -41,6 +47,10 @@ class Instances(unittest.TestCase):
     def test_multiplier_counts_once(self):
         got = figures(run("lna_core_multiplied.spice").stdout)
         self.assertEqual(got, {"m1_instances": 1, "m1_diode_instances": 1})
+
+    def test_each_multiplied_line_counts_once(self):
+        got = figures(run("lna_core_multiplied_twice.spice").stdout)
+        self.assertEqual(got, {"m1_instances": 2, "m1_diode_instances": 2})
 
     def test_unterminated(self):
         result = run("lna_core_unterminated.spice")

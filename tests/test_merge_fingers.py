@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.join(HERE, "..", "layout"))
 
 import merge_fingers  # noqa: E402
 
+REGIONS = os.path.join(HERE, "cases", "merge_regions")
+
 
 def case(name):
     return os.path.join(HERE, "cases", name)
@@ -72,6 +74,91 @@ class MergeFingers(unittest.TestCase):
         self.assertAlmostEqual(merge_fingers.number("2meg"), 2e6)
         self.assertAlmostEqual(merge_fingers.number("1.5e-15"), 1.5e-15)
         self.assertAlmostEqual(merge_fingers.number("8um"), 8e-6)
+
+
+def extraction(folder, rectangles=None):
+    """signoff's extraction folder for the regions case: its .ext and netlist, and the GDS built here."""
+    import klayout.db as db
+
+    for name in ("flat.ext", "flat.spice"):
+        with open(os.path.join(REGIONS, name)) as source, open(os.path.join(folder, name), "w") as target:
+            target.write(source.read())
+    if rectangles is None:
+        with open(os.path.join(REGIONS, "activ.txt")) as handle:
+            rectangles = [[float(word) for word in line.split()] for line in handle if not line.startswith("#")]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("flat")
+    activ = layout.layer(1, 0)
+    for box in rectangles:
+        top.shapes(activ).insert(db.DBox(*box))
+    layout.write(os.path.join(folder, "flat.gds"))
+    return folder
+
+
+class MergeRegions(unittest.TestCase):
+    def setUp(self):
+        with open(case("merge_regions.spice")) as handle:
+            self.extracted = handle.read()
+
+    def merged(self, rectangles=None):
+        with tempfile.TemporaryDirectory() as folder:
+            regions = merge_fingers.diffusion_regions(self.extracted, extraction(folder, rectangles))
+        text, count = merge_fingers.merge(self.extracted, regions)
+        return devices(text), count
+
+    def test_each_drawn_transistor_stays_one_device(self):
+        found, count = self.merged()
+        self.assertEqual(count, 3)
+        self.assertEqual(sorted(name for name in found if found[name][0][4].startswith("sg13")), ["X0", "X1", "X4"])
+        self.assertEqual(found["X0"][1]["ng"], 2)
+        self.assertEqual(found["X1"][1]["ng"], 2)
+        self.assertAlmostEqual(found["X0"][1]["w"], 2e-6)
+
+    def test_fingers_keep_their_own_areas(self):
+        # X1 and X3 share the left diffusion, X0 and X2 the right one
+        found, _ = self.merged()
+        self.assertAlmostEqual(found["X1"][1]["as"], 3e-12)
+        self.assertAlmostEqual(found["X1"][1]["ad"], 2e-12)
+        self.assertAlmostEqual(found["X0"][1]["as"], 7e-12)
+        self.assertAlmostEqual(found["X0"][1]["ad"], 2e-12)
+
+    def test_without_regions_all_four_fingers_merge(self):
+        text, count = merge_fingers.merge(self.extracted)
+        self.assertEqual(count, 2)
+        self.assertAlmostEqual(devices(text)["X0"][1]["as"], 10e-12)
+
+    def test_script_writes_the_merged_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            target = os.path.join(folder, "out.spice")
+            result = subprocess.run([sys.executable, SCRIPT, case("merge_regions.spice"), target,
+                                     "--regions", extraction(folder)], capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            with open(target) as handle:
+                self.assertEqual(len([line for line in handle if line.startswith("X")]), 4)
+
+    def test_finger_outside_every_diffusion_fails(self):
+        with self.assertRaises(merge_fingers.NetlistError):
+            self.merged([[0.2, 0, 2.0, 1.2], [7.2, 0, 8.0, 1.2]])
+
+    def test_netlist_of_another_extraction_fails(self):
+        self.extracted = self.extracted.replace("X4 vss vss vss vss", "X4 vss vss vss vss sg13_lv_nmos w=1u l=0.35u\nX9 vss vss vss vss")
+        with self.assertRaises(merge_fingers.NetlistError):
+            self.merged()
+
+    def test_missing_ext_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            extraction(folder)
+            os.remove(os.path.join(folder, "flat.ext"))
+            target = os.path.join(folder, "out.spice")
+            result = subprocess.run([sys.executable, SCRIPT, case("merge_regions.spice"), target,
+                                     "--regions", folder], capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertFalse(os.path.exists(target))
+
+    def test_garbled_device_line_fails(self):
+        with self.assertRaises(merge_fingers.NetlistError):
+            merge_fingers.ext_devices("scale 1000 1 0.5\ndevice msubckt sg13_lv_nmos 1 2 3 l=70 w=200 \"a\"\n")
 
 
 class Refused(unittest.TestCase):

@@ -20,7 +20,7 @@ to MPM} 270 -630 0 0 0.2 0.2 {}
 T {weak inversion, gm/Id near
 28} 70 205 0 0 0.2 0.2 {}
 T {K = 8} 270 -35 0 0 0.2 0.2 {}
-T {11.9 kohm sets the
+T {9.3 kohm sets the
 current n UT ln(K) / R,
 the knob that centres
 the trim} 280 210 0 0 0.2 0.2 {}
@@ -288,7 +288,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -80 0 0 {name=MNK l=2u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
 as=62.3p ad=60.8p ps=354.92u pd=344.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 260 160 0 0 {name=Rcore w=1e-6 l=45.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=11.9k}
+C {sg13g2_pr/rppd.sym} 260 160 0 0 {name=Rcore w=1e-6 l=35.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=9.3k}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 160 0 0 {name=MNP l=2u w=800u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X
 as=153.5p ad=152p ps=871.4u pd=860.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -316,8 +316,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -340 0 0 {name=MPC l=0.3u w=120u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 as=25.05p ad=22.8p ps=141.68u pd=126.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -480 0 0 {name=MPT l=8u w=75u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
-as=15.375p ad=14.25p ps=90.7u pd=82.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -480 0 0 {name=MPT l=8u w=105u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X
+as=21.075p ad=19.95p ps=123.74u pd=115.64u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 -480 0 1 {name=MPS l=8u w=3.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.729p ad=0.684p ps=13.62u pd=12.72u

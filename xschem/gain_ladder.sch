@@ -70,38 +70,43 @@ C {lab_pin.sym} -350 -740 0 1 {name=l13 sig_type=std_logic lab=vdd}
 N -1300 -680 -420 -680 {lab=peak}
 N -420 -680 -420 -740 {lab=peak}
 N -420 -740 -390 -740 {lab=peak}
-N -350 -710 -350 -670 {lab=tap6}
-N -350 -670 -350 -570 {lab=tap6}
-C {lab_wire.sym} -350 -670 0 0 {name=l14 sig_type=std_logic lab=tap6}
-C {sg13g2_pr/rppd.sym} -350 -540 0 0 {name=Rt5 w=0.5e-6 l=65.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {34 kohm, the top step is wider} -440 -535 0 1 0.25 0.25 {}
+N -350 -710 -350 -700 {lab=tap7}
+N -350 -700 -350 -680 {lab=tap7}
+C {lab_wire.sym} -350 -700 0 0 {name=l14 sig_type=std_logic lab=tap7}
+C {sg13g2_pr/rppd.sym} -350 -650 0 0 {name=Rt6 w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {12.6 kohm, step 7 stops here so the range stays near 18 dB} -440 -645 0 1 0.25 0.25 {}
+N -350 -620 -350 -600 {lab=tap6}
+N -350 -600 -350 -570 {lab=tap6}
+C {lab_wire.sym} -350 -600 0 0 {name=l94 sig_type=std_logic lab=tap6}
+C {sg13g2_pr/rppd.sym} -350 -540 0 0 {name=Rt5 w=0.5e-6 l=20.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10.7 kohm} -440 -535 0 1 0.25 0.25 {}
 N -350 -510 -350 -460 {lab=tap5}
 N -350 -460 -350 -410 {lab=tap5}
 C {lab_wire.sym} -350 -460 0 0 {name=l15 sig_type=std_logic lab=tap5}
-C {sg13g2_pr/rppd.sym} -350 -380 0 0 {name=Rt4 w=0.5e-6 l=38.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {20 kohm} -440 -375 0 1 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -350 -380 0 0 {name=Rt4 w=0.5e-6 l=19.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10.2 kohm} -440 -375 0 1 0.25 0.25 {}
 N -350 -350 -350 -300 {lab=tap4}
 N -350 -300 -350 -250 {lab=tap4}
 C {lab_wire.sym} -350 -300 0 0 {name=l16 sig_type=std_logic lab=tap4}
-C {sg13g2_pr/rppd.sym} -350 -220 0 0 {name=Rt3 w=0.5e-6 l=40.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {21 kohm} -440 -215 0 1 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -350 -220 0 0 {name=Rt3 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10.5 kohm} -440 -215 0 1 0.25 0.25 {}
 N -350 -190 -350 -140 {lab=tap3}
 N -350 -140 -350 -90 {lab=tap3}
 C {lab_wire.sym} -350 -140 0 0 {name=l17 sig_type=std_logic lab=tap3}
-C {sg13g2_pr/rppd.sym} -350 -60 0 0 {name=Rt2 w=0.5e-6 l=34.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {18 kohm} -440 -55 0 1 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -350 -60 0 0 {name=Rt2 w=0.5e-6 l=21.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {11.3 kohm} -440 -55 0 1 0.25 0.25 {}
 N -350 -30 -350 20 {lab=tap2}
 N -350 20 -350 70 {lab=tap2}
 C {lab_wire.sym} -350 20 0 0 {name=l18 sig_type=std_logic lab=tap2}
-C {sg13g2_pr/rppd.sym} -350 100 0 0 {name=Rt1 w=0.5e-6 l=38.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {20 kohm, taps spaced for steps of 2 to 3 dB} -440 105 0 1 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -350 100 0 0 {name=Rt1 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15.2 kohm, taps spaced for steps of 2 to 3.6 dB on the undamped tank 1} -440 105 0 1 0.25 0.25 {}
 N -350 130 -350 180 {lab=tap1}
 N -350 180 -350 230 {lab=tap1}
 C {lab_wire.sym} -350 180 0 0 {name=l19 sig_type=std_logic lab=tap1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -370 260 0 0 {name=MREF l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.85p ad=0.85p ps=5.68u pd=5.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} -370 260 0 0 {name=MREF l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.385p ad=1.71p ps=15.62u pd=10.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {2.5/0.13 diode, its threshold follows M_vg, tap1 sits just under it} -440 265 0 1 0.25 0.25 {}
+T {9/0.13 diode, its threshold follows M_vg, wide so that tap1 sits 50 mV under it} -440 265 0 1 0.25 0.25 {}
 C {lab_pin.sym} -350 260 0 1 {name=l20 sig_type=std_logic lab=vss}
 N -350 290 -350 860 {lab=vss}
 N -390 260 -420 260 {lab=tap1}
@@ -379,8 +384,9 @@ N 4600 400 4640 400 {lab=gsel5}
 C {lab_pin.sym} 4640 400 0 1 {name=l75 sig_type=std_logic lab=gsel5}
 T {step 5, tap5} 4160 620 0 0 0.25 0.25 {}
 N 4230 600 4950 600 {lab=vctrl}
-N -350 -670 4950 -670 {lab=tap6}
-N 4950 -670 4950 340 {lab=tap6}
+N -350 -600 4950 -600 {lab=tap6}
+N 4950 -600 4950 340 {lab=tap6}
+N -350 -700 5670 -700 {lab=tap7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4820 400 0 0 {name=MN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -424,7 +430,7 @@ N 5320 400 5360 400 {lab=gsel6}
 C {lab_pin.sym} 5360 400 0 1 {name=l84 sig_type=std_logic lab=gsel6}
 T {step 6, tap6} 4880 620 0 0 0.25 0.25 {}
 N 4950 600 5670 600 {lab=vctrl}
-N 5670 340 5670 -860 {lab=vdd}
+N 5670 340 5670 -700 {lab=tap7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5540 400 0 0 {name=MN7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -433,10 +439,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 5800 400 0 1 {name=MP7 l=0.13u w=1u ng=1 m=1 mode
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 5780 400 0 0 {name=l86 sig_type=std_logic lab=vdd}
-N 5560 370 5560 340 {lab=vdd}
-N 5560 340 5670 340 {lab=vdd}
-N 5670 340 5780 340 {lab=vdd}
-N 5780 340 5780 370 {lab=vdd}
+N 5560 370 5560 340 {lab=tap7}
+N 5560 340 5670 340 {lab=tap7}
+N 5670 340 5780 340 {lab=tap7}
+N 5780 340 5780 370 {lab=tap7}
 N 5560 430 5560 460 {lab=vctrl}
 N 5560 460 5670 460 {lab=vctrl}
 N 5670 460 5780 460 {lab=vctrl}
@@ -466,5 +472,5 @@ N 6040 400 6040 460 {lab=gsel7}
 N 6040 460 6020 460 {lab=gsel7}
 N 6040 400 6080 400 {lab=gsel7}
 C {lab_pin.sym} 6080 400 0 1 {name=l93 sig_type=std_logic lab=gsel7}
-T {step 7, vdd} 5600 620 0 0 0.25 0.25 {}
+T {step 7, tap7} 5600 620 0 0 0.25 0.25 {}
 N 5670 600 6000 600 {lab=vctrl}

@@ -11,16 +11,18 @@ T {Lg is off chip, from lg_in to g1} -430 -330 0 0 0.2 0.2 {}
 T {stage 1} 160 -490 0 0 0.3 0.3 {}
 T {M1A to M1H, 8 x 17.5/0.35 with ng 7, gm near
 20 mS at 2 mA for the match} 160 -445 0 0 0.2 0.2 {}
-T {0.25 pF brings the input to 0.55 pF,
-so Ls = 1.4 nH gives 50 ohm} -80 -125 0 0 0.2 0.2 {}
+T {0.15 pF brings the input near 0.45 pF
+with the gate wiring, so Ls = 1.4 nH gives
+about 40 ohm against the undamped tank 1} -80 -125 0 0 0.2 0.2 {}
 T {100/0.13, drain-node pole far above 2.44 GHz} 1240 -395 0 0 0.2 0.2 {}
 T {tank 1} 580 -820 0 0 0.3 0.3 {}
-T {tunes L_d1 = 4 nH to 2.44
+T {tunes L_d1 = 8 nH to 2.45
 GHz with the device and
-wiring load} 715 -600 0 0 0.2 0.2 {}
-T {444 ohm, loaded Q 4.6 at tt
-and at most 4.9 at the
-corners} 1065 -600 0 0 0.2 0.2 {}
+wiring load; no damping
+resistor, so the coil's
+loss alone loads tank 1
+and stage 1 holds most of
+the gain} 715 -600 0 0 0.2 0.2 {}
 T {stage-1 bias diode} 200 330 0 0 0.3 0.3 {}
 T {MD1A to MD1H, a 1:1 copy of M1} 200 375 0 0 0.2 0.2 {}
 T {160/0.13, wider than M2 because it runs at 0.2
@@ -50,12 +52,13 @@ T {2.4 pF cascode
 gate decoupling} 2195 235 0 0 0.2 0.2 {}
 T {stage 2} 2540 -490 0 0 0.3 0.3 {}
 T {0.73 pF interstage dc block,
-about 8 x the M3 gate} 2030 -425 0 0 0.2 0.2 {}
-T {80/0.13 cascode, same density as M3} 2560 -375 0 0 0.2 0.2 {}
-T {M3A to M3H, 8 x 10/0.13 with ng 2, 8:1 with
-MD3, about 2.0 mA} 2540 -445 0 0 0.2 0.2 {}
+about 8 x the M3 gate and wiring} 2030 -425 0 0 0.2 0.2 {}
+T {30/0.13 cascode, same density as M3} 2560 -375 0 0 0.2 0.2 {}
+T {M3A to M3C, 3 x 10/0.13 with ng 2, 3:1 with
+MD3, about 0.75 mA, enough for the gain after
+the undamped tank 1} 2540 -445 0 0 0.2 0.2 {}
 T {stage-2 bias diode} 2460 440 0 0 0.3 0.3 {}
-T {one eighth of M4} 2430 90 0 0 0.2 0.2 {}
+T {one third of M4} 2430 90 0 0 0.2 0.2 {}
 T {one M3 instance, fed
 250 uA} 2470 215 0 0 0.2 0.2 {}
 T {20 kohm gate feed} 2615 -55 0 0 0.2 0.2 {}
@@ -163,8 +166,6 @@ N 970 -110 1090 -110 {}
 N 1090 -110 1120 -110 {}
 N 700 -760 700 -670 {}
 N 700 -610 700 -520 {}
-N 1050 -760 1050 -670 {}
-N 1050 -610 1050 -520 {}
 N -700 -520 700 -520 {}
 N 700 -520 1050 -520 {}
 N 1050 -520 1180 -520 {}
@@ -327,56 +328,17 @@ N 2800 -170 2800 -140 {}
 N 2760 -200 2740 -200 {}
 N 2740 -200 2740 -110 {}
 N 2800 -200 2800 -170 {}
-N 2920 -230 2920 -260 {}
-N 2920 -170 2920 -140 {}
-N 2880 -200 2860 -200 {}
-N 2860 -200 2860 -110 {}
-N 2920 -200 2920 -170 {}
-N 3040 -230 3040 -260 {}
-N 3040 -170 3040 -140 {}
-N 3000 -200 2980 -200 {}
-N 2980 -200 2980 -110 {}
-N 3040 -200 3040 -170 {}
-N 3160 -230 3160 -260 {}
-N 3160 -170 3160 -140 {}
-N 3120 -200 3100 -200 {}
-N 3100 -200 3100 -110 {}
-N 3160 -200 3160 -170 {}
-N 3280 -230 3280 -260 {}
-N 3280 -170 3280 -140 {}
-N 3240 -200 3220 -200 {}
-N 3220 -200 3220 -110 {}
-N 3280 -200 3280 -170 {}
-N 3400 -230 3400 -260 {}
-N 3400 -170 3400 -140 {}
-N 3360 -200 3340 -200 {}
-N 3340 -200 3340 -110 {}
-N 3400 -200 3400 -170 {}
 N 2420 -260 2560 -260 {}
 N 2560 -260 2680 -260 {}
 N 2680 -260 2800 -260 {}
-N 2800 -260 2920 -260 {}
-N 2920 -260 3040 -260 {}
-N 3040 -260 3160 -260 {}
-N 3160 -260 3280 -260 {}
-N 3280 -260 3400 -260 {}
 N 2260 -110 2500 -110 {}
 N 2500 -110 2600 -110 {}
 N 2600 -110 2620 -110 {}
 N 2620 -110 2740 -110 {}
-N 2740 -110 2860 -110 {}
-N 2860 -110 2980 -110 {}
-N 2980 -110 3100 -110 {}
-N 3100 -110 3220 -110 {}
-N 3220 -110 3340 -110 {}
 N 2560 -140 2680 -140 {}
 N 2680 -140 2800 -140 {}
-N 2800 -140 2920 -140 {}
-N 2920 -140 3040 -140 {}
-N 3040 -140 3160 -140 {}
-N 3160 -140 3280 -140 {}
-N 3280 -140 3400 -140 {}
-N 3400 -140 3400 520 {}
+N 2800 -140 2860 -140 {}
+N 2860 -140 2860 520 {}
 N 2420 10 2420 -20 {}
 N 2420 -20 2600 -20 {}
 N 2420 70 2420 170 {}
@@ -430,7 +392,7 @@ N 1600 520 1860 520 {}
 N 1860 520 2180 520 {}
 N 2180 520 2420 520 {}
 N 2420 520 2740 520 {}
-N 2740 520 3400 520 {}
+N 2740 520 2860 520 {}
 C {iopin.sym} -700 -760 2 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 520 2 0 {name=p2 lab=vss}
 C {ipin.sym} -700 -430 0 0 {name=p3 lab=rf_in}
@@ -475,7 +437,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=M1H l=0.35u w=17.5u ng=7 m=1 
 as=3.7p ad=3.7p ps=22.96u pd=22.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 0 -215 0 0 {name=Cex model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -215 0 0 {name=Cex model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -360 0 1 {name=M2 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 as=20.5p ad=19p ps=118.2u pd=107.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -536,8 +498,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1880 430 0 1 {name=MC1 l=0.35u w=4.2u ng=1 m=1 mo
 as=1.428p ad=1.428p ps=9.08u pd=9.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 2180 200 0 0 {name=Ccas model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 700 -640 2 0 {name=Ct1 model=cap_cmim w=22.1e-6 l=22.1e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1050 -640 2 0 {name=Rq1 w=2e-6 l=3.14615e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=444}
+C {sg13g2_pr/cap_cmim.sym} 700 -640 2 0 {name=Ct1 model=cap_cmim w=12.4e-6 l=12.4e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2260 -460 0 0 {name=Cc model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -200 0 0 {name=M3A l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -551,28 +512,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -200 0 0 {name=M3C l=0.13u w=10u ng=2 m=1 mo
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -200 0 0 {name=M3D l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3020 -200 0 0 {name=M3E l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 -200 0 0 {name=M3F l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3260 -200 0 0 {name=M3G l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3380 -200 0 0 {name=M3H l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -360 0 0 {name=M4 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-as=16.7p ad=15.2p ps=96.68u pd=86.08u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -360 0 0 {name=M4 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+as=7.2p ad=5.7p ps=42.88u pd=32.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 1 {name=MD3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -601,7 +542,7 @@ C {lab_pin.sym} 1780 280 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 2000 -360 0 0 {name=l22 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2500 -360 2 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 2360 -110 0 0 {name=l24 sig_type=std_logic lab=g3}
-C {lab_wire.sym} 3320 -260 0 0 {name=l25 sig_type=std_logic lab=n3}
+C {lab_wire.sym} 2760 -260 0 0 {name=l25 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2500 40 2 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2680 100 2 0 {name=l27 sig_type=std_logic lab=ilna2}
 C {lab_pin.sym} 2420 120 2 0 {name=l28 sig_type=std_logic lab=n3d}
