@@ -39,11 +39,23 @@ croute pin vss {cpin}
 .ends mcu_reference
 
 * microcontroller: clock and reset behind 100 ohm, gain step, and the reference lent until one edge after done
-* rising clock edges at 1.5 us, 2.5 us and on; reset released at 2.2 us
+* rising clock edges at 1.5 us, 2.5 us and on, 2 ns ramps, high for 498 ns; reset released at 2.2 us.
+* The clock is eight sources in series, each rising by an eighth of the level over 0.25 ns, 0.25 ns
+* after the one before: together one 2 ns ramp, and each source's corners are breakpoints that hold
+* the time step within the edge. With the clock as one source, Newton's iterates on the comparator
+* ran to NaN at some edges, the smaller steps that followed started from them, and the run stopped
+* (timestep too small), in some mismatch samples only.
 .subckt microcontroller clk rst_n iref gain2 gain1 gain0 done vss level=1.2 step=0
-vclock clock_src vss pulse(0 {level} 1.5u 2n 2n 498n 1u)
+vclock0 clock_src piece1 pulse(0 {level/8} 1500n 0.25n 0.25n 499.75n 1u)
+vclock1 piece1 piece2 pulse(0 {level/8} 1500.25n 0.25n 0.25n 499.75n 1u)
+vclock2 piece2 piece3 pulse(0 {level/8} 1500.5n 0.25n 0.25n 499.75n 1u)
+vclock3 piece3 piece4 pulse(0 {level/8} 1500.75n 0.25n 0.25n 499.75n 1u)
+vclock4 piece4 piece5 pulse(0 {level/8} 1501n 0.25n 0.25n 499.75n 1u)
+vclock5 piece5 piece6 pulse(0 {level/8} 1501.25n 0.25n 0.25n 499.75n 1u)
+vclock6 piece6 piece7 pulse(0 {level/8} 1501.5n 0.25n 0.25n 499.75n 1u)
+vclock7 piece7 vss pulse(0 {level/8} 1501.75n 0.25n 0.25n 499.75n 1u)
 rclock clock_src clk 100
-vreset reset_src vss pwl(0 0 2.2u 0 2.202u {level})
+vreset reset_src vss pwl(0 0 2200n 0 2200.25n {level*1/8} 2200.5n {level*2/8} 2200.75n {level*3/8} 2201n {level*4/8} 2201.25n {level*5/8} 2201.5n {level*6/8} 2201.75n {level*7/8} 2202n {level*8/8})
 rreset reset_src rst_n 100
 vgain2 gain2_src vss {level*(floor(step/4)-2*floor(step/8))}
 vgain1 gain1_src vss {level*(floor(step/2)-2*floor(step/4))}
