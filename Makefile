@@ -47,7 +47,7 @@ test: all rtl-check unit model-parameters
 	signoff run signoff/coulna.toml
 
 # each analog block's shortest bench at corners between the specification's, outside CI
-CROSSINGS := ff_hot_low,ss_bcs_hot,ff_wcs_cold,ff_hot_high
+CROSSINGS := ff_hot_low,ss_bcs_hot,ff_wcs_cold,ff_hot_high,ss_hot_high
 crossings: all
 	signoff sim benches/crossings.toml start --corner $(CROSSINGS) --at ramp_us=1 --out build/crossings/start
 	signoff sim benches/crossings.toml trim cmp rf steps stab --corner $(CROSSINGS) --out build/crossings/blocks

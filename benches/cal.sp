@@ -28,11 +28,13 @@ save v(clk) v(rst_n) v(done) v(cal_ok) v(trim5) v(trim4) v(trim3) v(trim2) v(tri
 + v(xdut.xanalog.vrep) v(xdut.xanalog.vref)
 * the transient runs at the default reltol with a 20 ns step ceiling, which left the codes, currents,
 * power and cycles of the tt samples as they were with less than half the points, and the operating
-* points go back to 1e-4. chgtol goes from 1e-14 to 1e-15 C: the comparator's latch nodes swing about
-* 1 fF times the supply, below the default, so the charge tolerance let the step run long across a
-* decision. There, Newton's iterates on the latch ran to NaN, the smaller steps that followed started
-* from them, and the run stopped (timestep too small).
-option reltol=1e-3 chgtol=1e-15
+* points go back to 1e-4. chgtol goes from 1e-14 to 1e-16 C: the nodes of the comparator's output
+* latch (0.5 to 2 um devices at 0.13 um) move a few fC, about the default chgtol, so the truncation
+* error never shortened the step while a latch regenerated. In an implicit step near the latch's own
+* time constant Newton's matrix is nearly singular: the iterates ran to NaN, the shorter steps that followed
+* started from them, and the run stopped (timestep too small). At 1e-15 one sample of the fast hot
+* crossing still stopped; at 1e-16 every run finished with the same codes.
+option reltol=1e-3 chgtol=1e-16
 tran 2n 20u 0 20n
 option reltol=1e-4
 
