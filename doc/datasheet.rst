@@ -61,7 +61,7 @@ Amplifier
 
 Stage 1 is M1 (eight instances of 17.5/0.35 um in 7 fingers) with Lg (6.2 nH) and Ls (1.4 nH), the cascode M2 and tank 1. Tank 1 is an 8 nH coil with Ct1 (12.4 um square) and the capacitance of the drain, the gain device and the stage-2 input. It is loaded by the coil's own loss and by no damping resistor, so most of the gain is made in stage 1 and the noise of the later stages is referred to the input through it. Cex (11.5 um square, about 0.2 pF) sits between M1's gate and source and sets the input's real part with Ls. Stage 2 is M3 (three instances of 10/0.13 um) with the cascode M4 (30/0.13 um) and tank 2 (5 nH with its damping rppd), and it runs at about 0.75 mA, three times the current of its diode. The coils are lumped models with Q = 10 at 2.44 GHz outside the drawn core.
 
-``make noise-table`` runs the noise deck (benches/noise.sp, with the port resistor noiseless) at tt and ss_hot on the extracted core and benches/noise_table.py groups ngspice's noise summary by part. ngspice prints each contribution as an rms value, so the shares below are of the squared contributions and add up to the added noise (F - 1). The run was made outside CI on commit 7c7fd8a, with lna_core and gain_device simulated from their merged extraction, and gave NF 2.11 dB at tt and 2.93 dB at ss_hot, the same as the rf bench.
+``make noise-table`` runs the noise deck (benches/noise.sp, with the port resistor noiseless) at tt and ss_hot on the extracted core and benches/noise_table.py groups ngspice's noise summary by part. ngspice prints each contribution as an rms value, so the shares below are of the squared contributions and add up to the added noise (F - 1). The run was made outside CI on the tree of commit a61f28e (``make noise-table``), with lna_core and gain_device simulated from their merged extraction, and gave NF 2.11 dB at tt and 2.93 dB at ss_hot, the same as the rf bench.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ Before this design tank 1 was a 4 nH coil damped by a 444 ohm rppd and stage 2 r
 Performance
 -----------
 
-The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.ci/run`` on a fresh clone of commit 9a3b445, with the three drawn cells simulated from their merged extraction and the other cells on their schematics. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient, with 3 pF on the iref pin. The model figures compare the real-number model, fitted at the corner from block runs on the same extracted cells, with the transistors of the same run. 10 of the 44 cal transients of that run (ff_cold, ff_cold sample 2, ff_cold sample 5, ff_cold sample 7, ff_cold sample 8, ss_hot sample 3, ss_hot sample 5, ss_hot sample 7, ss_hot sample 9, tt sample 2) stopped with "timestep too small" and gave no figure, so the cal rows stand in signoff/pending and their cells give the runs that finished.
+The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.ci/run`` on a fresh clone of commit a61f28e, which ended in SIGNOFF PASS, with the three drawn cells simulated from their merged extraction and the other cells on their schematics. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient, with 3 pF on the iref pin. The model figures compare the real-number model, fitted at the corner from block runs on the same extracted cells, with the transistors of the same run. All 44 cal transients of that run (the nominal run and 10 mismatch samples at each corner) finished.
 
 .. list-table::
    :header-rows: 1
@@ -145,28 +145,28 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.
      - 1.50 to 2.65
    * - First-stage current against 200 x iref, 10 mismatch samples (%)
      - within 5
-     - -1.67 to +0.49 (1 of 10 stopped)
-     - -1.38 to +0.33 (4 of 10 stopped)
+     - -1.96 to +0.49
+     - -2.27 to +0.67
      - -2.12 to +0.88
-     - -0.41 to +2.06 (4 of 10 stopped)
+     - -1.36 to +2.06
    * - Calibration, rising clock edges to done
      - at most 12
      - 10
      - 10
      - 10
-     - stopped
+     - 10
    * - Transient code less operating-point code, 10 samples (LSB)
      - within 1 (project's own)
-     - -1 to 0 (1 of 10 stopped)
-     - -1 to 0 (4 of 10 stopped)
      - -1 to 0
-     - -1 to 0 (4 of 10 stopped)
+     - -1 to 0
+     - -1 to 0
+     - -1 to 0
    * - Transient code's distance from either end, 10 samples
      - at least 4 (project's own)
-     - 22 (1 of 10 stopped)
-     - 26 (4 of 10 stopped)
+     - 22
+     - 26
      - 9
-     - 24 (4 of 10 stopped)
+     - 24
    * - Gain in one transient after calibration (dB)
      - at least 18
      - 32.89
@@ -211,7 +211,7 @@ The coils are lumped models with Q = 10 at 2.44 GHz and 27 C. Their series resis
 Gain steps
 ----------
 
-The gain step drives one tap of the gain ladder onto the gate of the gain device. Step 0 holds the gate at vss and steps 1 to 7 take seven taps of the string, so step 7 no longer connects the gate to vdd. The ladder string is fed by a PMOS peaking current source whose drop resistor is mostly rsil, so its current barely follows the supply and rises with temperature, which is what the device's on-resistance needs for even steps. S11 stays at or below -13.7 dB at every step and corner, because the gain device loads tank 1 and not the input. The table gives the steps bench's gain (dB) at 2.44 GHz at each step on the extracted core, from the sign-off run of commit 9a3b445. The plots below are from ``make plots`` on the tree of commit 42e79bf and show the earlier design (tank 1 damped, six taps). They have not been drawn again for this design.
+The gain step drives one tap of the gain ladder onto the gate of the gain device. Step 0 holds the gate at vss and steps 1 to 7 take seven taps of the string, so step 7 no longer connects the gate to vdd. The ladder string is fed by a PMOS peaking current source whose drop resistor is mostly rsil, so its current barely follows the supply and rises with temperature, which is what the device's on-resistance needs for even steps. S11 stays at or below -13.7 dB at every step and corner, because the gain device loads tank 1 and not the input. The table gives the steps bench's gain (dB) at 2.44 GHz at each step on the extracted core, from the sign-off run of commit a61f28e. The plots below are from ``make plots`` on the tree of commit 42e79bf and show the earlier design (tank 1 damped, six taps). They have not been drawn again for this design.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +407,7 @@ The power-up calibration at tt, from the nominal cal run in ``make plots`` on co
 Calibration temperature
 -----------------------
 
-The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits (sign-off run of commit 9a3b445, extracted core; the stage-1 current is printed by the rf bench in its log).
+The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits (sign-off run of commit a61f28e, extracted core; the stage-1 current is printed by the rf bench in its log).
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +448,7 @@ The least mu over the same cases is 1.0140 (ss_cold).
 Corners between the specification's
 -----------------------------------
 
-``make crossings`` runs the shortest bench of each analog block (start, trim, cmp, rf, steps and stab) at four corners that lie between the specification's: ff_hot_low (fast transistors and passives, 1.08 V, 85 C), ss_bcs_hot (slow transistors with fast passives, 1.08 V, 85 C), ff_wcs_cold (fast transistors with slow passives, 1.32 V, -40 C) and ff_hot_high (fast transistors and passives, 1.32 V, 85 C). It also runs the cal bench with 10 mismatch samples at ff_hot_high, where the search trips lowest in the code range. The slow and cold crossing is the specification's own ss_cold corner. The figures below are from that run outside CI on commit 1fd6a4b, whose circuit is that of 7c7fd8a, with lna_core, trim_mirror and gain_device simulated from their merged extraction. Every figure meets the specification's limits and the project's step rows.
+``make crossings`` runs the shortest bench of each analog block (start, trim, cmp, rf, steps and stab) at five corners that lie between the specification's: ff_hot_low (fast transistors and passives, 1.08 V, 85 C), ss_bcs_hot (slow transistors with fast passives, 1.08 V, 85 C), ff_wcs_cold (fast transistors with slow passives, 1.32 V, -40 C), ff_hot_high (fast transistors and passives, 1.32 V, 85 C) and ss_hot_high (slow transistors and passives, 1.32 V, 85 C). It also runs the cal bench with 10 mismatch samples at ff_hot_high, where the search trips lowest in the code range, against two rows of its own: the first-stage current within 5 % and every code at least 4 from either end. The slow and cold crossing is the specification's own ss_cold corner. The figures below are from ``make crossings`` outside CI on the tree of commit a61f28e, with lna_core, trim_mirror and gain_device simulated from their merged extraction. Every figure meets the specification's limits and the project's step rows; the gain range at ff_hot_high misses the project's own 15 dB aim, which is held at the specification's corners only.
 
 .. list-table::
    :header-rows: 1
@@ -458,64 +458,74 @@ Corners between the specification's
      - ss_bcs_hot
      - ff_wcs_cold
      - ff_hot_high
+     - ss_hot_high
    * - Gain at step 0 (dB)
      - 27.36
      - 27.54
      - 39.32
      - 27.80
+     - 32.01
    * - NF at step 0 (dB)
      - 2.98
      - 2.96
      - 1.37
      - 2.94
+     - 2.89
    * - S11, worst of steps 0 and 7 (dB)
      - -13.21
      - -12.19
      - -16.75
      - -13.17
+     - -15.83
    * - Gain range (dB)
      - 15.42
      - 15.96
      - 17.81
-     - 14.43
+     - 14.43 (project aim 15, missed)
+     - 15.34
    * - Drop from one step to the next (dB)
      - 1.91 to 2.41
      - 1.78 to 2.48
      - 2.46 to 2.74
      - 1.76 to 2.41
+     - 1.92 to 2.56
    * - Least mu
      - 1.0238
      - 1.0219
      - 1.0176
      - 1.0258
+     - 1.0164
    * - Start-up, 1 us ramp (us)
      - 0.15
      - 0.89
      - 0.02
      - 0.04
+     - 0.76
    * - Trip code (trim bench)
      - 12.7
      - 20.6
      - 37.6
      - 8.1
+     - 19.2
    * - Comparator errors, decisions and reset half-period
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
+     - 0, 0
 
-At ff_hot_high the 10 mismatch samples of the cal bench ended at codes 7 to 9, at least 7 from the bottom of the range, with the first-stage current -1.51 to +1.34 % from its target (sigma 0.95 %). The range at ff_hot_high (14.43 dB) is under the 15 dB that the project holds at the specification's corners. The top steps of 4.50 dB (ff with slow passives, 1.32 V, -40 C) and 4.01 dB (ss, 1.32 V, 85 C) that the earlier ladder gave are gone at ff_wcs_cold, where the largest step is now 2.74 dB. The ss corner at 1.32 V and 85 C is not one of the crossings and was not run.
+At ff_hot_high the 10 mismatch samples of the cal bench all finished and ended at codes 7 to 9, at least 7 from the bottom of the range (row cal_code_headroom_fast_hot met), with the first-stage current -1.51 to +1.34 % from its target (row first_stage_current_fast_hot met).
+
+Misses at the crossings: runs of the steps bench on commit 65a339f, with the ladder of that commit, gave a top step (6 to 7) of 4.50 dB at ff with slow passives, 1.32 V and -40 C (ff_wcs_cold), and 4.01 dB at ss, 1.32 V and 85 C, over the project's 4 dB. On the present design, whose ladder was respaced with the amplifier, the largest step is 2.74 dB at ff_wcs_cold and 2.56 dB at ss_hot_high (with slow passives; the passives of the earlier run are not recorded). The gain range at ff_hot_high (14.43 dB) stays under the project's 15 dB aim.
 
 Known residuals
 ---------------
 
-Some whole-circuit cal transients stop with "timestep too small" at the first clock edges after reset (2.0 or 2.5 us) and give no figure. In the sign-off run of commit 9a3b445, 10 of the 44 runs stopped (ff_cold, ff_cold sample 2, ff_cold sample 5, ff_cold sample 7, ff_cold sample 8, ss_hot sample 3, ss_hot sample 5, ss_hot sample 7, ss_hot sample 9, tt sample 2). The cause has not been found. Tolerances, step ceilings, a second-order gear method and gmin were tried (doc/failures.rst, "Samples stopped at the first clock edges after reset"), and the rows first_stage_current, cal_code_agreement, cal_code_headroom and cal_cycles stand in signoff/pending until every run finishes.
-
-The trim spans 30 to 93 units of the bias_core current. In the runs that finished, the search ends at codes 22 to 54, at least 9 codes from either end, and ff at 85 C and 1.32 V with fast passives ends at codes 7 to 9 (crossing run). A part that reaches either end runs at the typical code 22 with cal_ok low. The rounding error is half a unit over 30 + code, at most 0.96 % at the corners of the specification and about 1.4 % at ff_hot_high.
+The trim spans 30 to 93 units of the bias_core current. Over the 44 cal transients of the sign-off run the search ends at codes 22 to 54, at least 9 codes from either end, and ff at 85 C and 1.32 V with fast passives ends at codes 7 to 9 (crossing run). A part that reaches either end runs at the typical code 22 with cal_ok low. The rounding error is half a unit over 30 + code, at most 0.96 % at the corners of the specification and about 1.4 % at ff_hot_high.
 
 The rsil ballast under the M1 diode (about 3100 ppm/K) follows the coil resistance that it copies (3800 ppm/K) within about 700 ppm/K, so a small systematic part of the first-stage error remains at the temperature extremes.
 
-The transient's code is 0 or 1 LSB below an operating-point search of the same instance, and never above it, over the samples of the sign-off run that finished. The comparator then decides a few tenths of an LSB on the low side, which the rows allow but no row measures.
+The transient's code is 0 or 1 LSB below an operating-point search of the same instance, and never above it, over the 44 cal transients of the sign-off run. The comparator then decides a few tenths of an LSB on the low side, which the rows allow but no row measures.
 
 The cascode-bias generator of the trim mirror is 28 unit fingers wide, so the second LNA copy keeps its law within the model bench's 2 % up to code 63 at ss_hot, where the larger unit current of B = 30 had taken it 3.6 % low with 20 fingers.
 

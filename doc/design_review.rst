@@ -223,7 +223,7 @@ A review of the landing in which every row of the specification was met on the d
    * - 27
      - A fresh clone's CI took 270 CPU minutes (49.7 minutes on 8 cores), about 2.3 hours on 2 cores against CI's 120 minutes. Each of the 44 cal transients took about 204 s, with every finger of lna_core and gain_device written by Magic as a device of its own and the transient at reltol 1e-4 with a 2 ns step ceiling.
      - blocks CI on the smallest machine
-     - lna_core and gain_device are simulated from build/merged/, where layout/merge_fingers.py joins only the fingers of one drawn transistor, so M1 and its diode keep 8 devices each with their own mismatch draw. The cal transient runs at the default reltol with a 20 ns step ceiling, and its operating points keep reltol 1e-4. The codes of the 10 tt samples are unchanged and one cal run takes about 66 s of CPU.
+     - lna_core and gain_device are simulated from build/merged/, where layout/merge_fingers.py joins only the fingers of one drawn transistor, so M1 and its diode keep 8 devices each with their own mismatch draw. The cal transient runs at the default reltol with a 20 ns step ceiling, and its operating points keep reltol 1e-4. The codes of the 10 tt samples are unchanged and one cal run takes about 66 s of CPU. Row 30 is the numerical fault that this speed-up exposed.
      - Rows first_stage_current and cal_code_agreement with 10 samples at every corner, rows m1_instances and m1_diode_instances, tools/cpu_table.py on the sign-off folder, and CI's wall time in the README.
    * - 28
      - NF at step 0 was 3.02 dB at tt and 4.22 dB at ss_hot, 0.28 dB inside the limit, while the gain ran 8 dB over it. About 40 % of the added noise entered after M1: Rq1 damped tank 1 to about 260 ohm (16 % of the added noise), Ld1's loss gave 11 % and a 2 mA stage 2 made the gain up again.
@@ -235,3 +235,8 @@ A review of the landing in which every row of the specification was met on the d
      - blocks first_stage_current
      - 30 fixed units (30 to 93, 3.1 to 1) with bias_core's resistor shortened to 35.5 um so the unit current re-centres the range, and the cascode-bias generator widened to 28 unit fingers so the second LNA copy keeps its law at code 63. Rounding costs at most 0.96 % at the corners of the specification.
      - Project row cal_code_headroom (the transient's code at least 4 from either end, 10 samples at every corner), row first_stage_current, and the cal bench at ff_hot_high in ``make crossings``.
+   * - 30
+     - With the transient sped up as in row 27, 10 of the 44 cal transients of a sign-off run stopped with "timestep too small" at the first clock edges after reset and gave no figure (tt, ss_hot and ff_cold). Newton's iterates on the comparator's latch ran to NaN across a decision taken in a long step, and ngspice's shorter retries started from them.
+     - blocks first_stage_current, cal_code_agreement, cal_code_headroom and cal_cycles
+     - The microcontroller's clock is eight sources in series, one 2 ns ramp with a breakpoint every 0.25 ns, and the cal transient runs with chgtol 1e-16 C, well under the few fC that the comparator's output latch moves, keeping the default reltol and the 20 ns ceiling. chgtol 1e-15 still stopped one sample at the fast hot crossing. The codes of the runs that finished before are unchanged and the first-stage error moved by at most 0.0001 %.
+     - Rows first_stage_current, cal_code_agreement, cal_code_headroom and cal_cycles, which give no value for a run that stops, and the crossing rows first_stage_current_fast_hot and cal_code_headroom_fast_hot of ``make crossings``.

@@ -3,6 +3,8 @@ Design failures
 
 Each failure met while the first cut was built, with its cause and the fix that went in. Figures name the bench and corner that showed them. The figures under Amplifier come from rf bench runs with an ideal stand-in for the bias cells, made before bias_core and trim_mirror joined the benches.
 
+Some runs below name commits that are not in the project's history: they were working commits of sessions whose work landed later as one commit, 87dcc6a, and their hashes are kept only as the names of those runs.
+
 Amplifier
 ---------
 
@@ -204,4 +206,12 @@ Gate capacitance of a transistor written finger by finger
    With the fingers merged, the rf bench kept every code and stage current but read 0.72 dB more maximum-step gain at tt (30.35 against 29.63 dB), 1.33 dB more at ss_hot, 1.42 dB more at ss_cold and 0.07 dB less at ff_cold, 0.12 to 0.30 dB less NF, an S11 from 5.3 dB better (ss_cold) to 2.3 dB worse (ff_cold, -18.65 dB), and 0.81 dB less gain range at ff_cold (16.55 dB) (rf at the four corners, commits 65a339f and eb44f1a, extracted). The kit divides the outer fringe capacitance per width (cfrw) by the finger count, so a finger that Magic writes as a device of its own carries the fringe of a whole one-finger transistor. One M1 instance of 7 fingers at 0.45 V gate bias had 47.3 fF of input capacitance at 2.44 GHz written as 7 devices and 41.3 fF written as one device with ng=7 (a small AC deck with pre_layout=0). The schematic, like the merged extraction, gives each transistor the kit's model with its finger count. The rebalanced core had been tuned on the finger-by-finger extraction, and on the merged one its S11 read -11.85 dB at tt and -11.30 dB at ff_cold, against the project's -12 dB aim (rf at the four corners, commit 98f3b08, extracted). Cex went from 10 to 11.5 um a side, which gives back about the 48 fF that the eight M1 instances lost, and the worst S11 is -13.71 dB (ff_cold) with NF 2.11 dB at tt and 2.93 dB at ss_hot (rf at the four corners, commit 1fd6a4b, extracted).
 
 Samples stopped at the first clock edges after reset
-   The first sign-off run on the merged design (``.ci/run`` on a fresh clone of commit 7c7fd8a) stopped 10 of the 44 cal transients with "timestep too small" at 2.0 or 2.5 us, the first clock edges after the supply ramp, at tt (one sample), ss_hot (four) and ff_cold (the nominal run and four samples). The transient ran at the default reltol with a 20 ns step ceiling. Going back to reltol 1e-4 stopped 8 of 33 runs at the same edges (cal at tt, ss_hot and ff_cold with 10 samples, commit 7c7fd8a with that change). Hand runs of the stopped ff_cold deck with no step ceiling, a 5 ns or a 50 ns ceiling or a second-order gear method stopped at 2.5 us as well, while the same deck with gmin raised from 1e-12 to 1e-10, or without rshunt, ran past it. A sign-off run with reltol 1e-4 and gmin 1e-10 (``.ci/run`` on a fresh clone of commit 19399b5) still stopped 7 of the 44 runs, six at 2.5 us and one at 10.5 us, and took 154 CPU minutes against 84, so the transient went back to the default reltol and the 20 ns ceiling. The cause is not found. The 33 runs of that sign-off run that finished gave first-stage errors of -2.12 to +2.06 %, code differences of -1 to 0 and codes at least 9 from either end. The rows that these runs feed stand in signoff/pending.
+   The first sign-off run on the merged design (``.ci/run`` on a fresh clone of commit 7c7fd8a) stopped 10 of the 44 cal transients with "timestep too small" at 2.0 or 2.5 us, the first clock edges after the supply ramp, at tt (one sample), ss_hot (four) and ff_cold (the nominal run and four samples). The transient ran at the default reltol with a 20 ns step ceiling. Going back to reltol 1e-4 stopped 8 of 33 runs at the same edges (cal at tt, ss_hot and ff_cold with 10 samples, commit 7c7fd8a with that change). Hand runs of the stopped ff_cold deck with no step ceiling, a 5 ns or a 50 ns ceiling or a second-order gear method stopped at 2.5 us as well, while the same deck with gmin raised from 1e-12 to 1e-10, or without rshunt, ran past it. A sign-off run with reltol 1e-4 and gmin 1e-10 (``.ci/run`` on a fresh clone of commit 19399b5) still stopped 7 of the 44 runs, six at 2.5 us and one at 10.5 us, and took 154 CPU minutes against 84, so the transient went back to the default reltol and the 20 ns ceiling.
+
+   Cause: a hand run of a stopped deck, with a debugging wrapper round the kit's compiled MOS model (not kept in the project) that logged each Newton iterate, showed the comparator's latch and inverter nodes swinging from one iterate to the next, then jumping to about 3e4 V and NaN. After the failed step ngspice cut the step and started the next Newton solve from the same failed iterate, so every smaller step failed too, down to the minimum step. No device flagged a limit or a fatal error, and raising itl4 changed nothing. The step was long at the decision for two reasons. The clock edge was one 2 ns ramp, whose only breakpoints are its two corners. The latch nodes move about 1 fF times the supply, about 1e-15 C, below ngspice's default charge tolerance chgtol of 1e-14 C, so the truncation error of those nodes never asked for a shorter step.
+
+   Trials (cal at tt, and at the corner of the stopped runs, 10 samples, on the tree of commit 87dcc6a with each change): the clock written as a PWL with ``r=`` repeat was worse (3 of 11 stopped at tt), because the repeated periods lost the corner breakpoints; the clock as eight sources in series, each stepping an eighth of the level over 0.25 ns, 0.25 ns after the one before (one 2 ns ramp with a breakpoint every 0.25 ns), stopped the nominal tt run at 0.44 us with the 20 ns ceiling; the same with a 5 ns ceiling stopped 2 of 44 (ff_cold samples 5 and 9 at 9.01 us); with the eight-source clock, reltol 1e-4 finished the 11 tt runs at about 110 s of CPU a run, and chgtol 1e-16 finished the runs that it was tried on at about 126 s a run; chgtol 1e-15 with the single clock ramp finished 7 of the 8 stopped decks (the eighth stopped at 2.5 us).
+
+   First fix: the eight-source clock (and the reset released in eight 0.25 ns pieces) with chgtol 1e-15 C in the cal transient, keeping the default reltol and the 20 ns ceiling. The sign-off run of commit 7d5a086 (``.ci/run`` on a fresh clone) finished all 44 cal transients and ended in SIGNOFF PASS. At tt, the 10 samples and the nominal run kept every code and trim search code of the runs that finished before (commit 87dcc6a), moved the first-stage error by at most 0.0001 % and the power by at most 0.00002 mW, and sample 2, which stopped before, finished with code 23 (search code 24) and -1.96 %. The cal bench at the fast hot crossing ff_hot_high with 10 samples on the same commit stopped sample 9 at 8.017 us, 17 ns after a falling clock edge, while the comparator evaluated. Hand runs of that deck: trtol 1 instead of 7 stopped at the same time point, so the truncation error had not been shortening the step at all; a 5 ns ceiling finished (71 s of CPU), the trapezoidal method finished (58 s), reltol 1e-4 finished (112 s) and chgtol 1e-16 finished (89 s). The nodes of the comparator's output latch (0.5 to 2 um devices at 0.13 um) move a few fC, about the default chgtol, so only a chgtol well under that lets the truncation error see the latch regenerate; in an implicit step near the latch's own time constant Newton's matrix is nearly singular, which fits the iterates seen above.
+
+   Fix: chgtol 1e-16 C with the eight-source clock. All 44 cal transients at the four corners and the 10 samples at ff_hot_high finished, with every code and cycle count equal to those of the sign-off run of commit 7d5a086 (and of the nine ff_hot_high samples that finished at 1e-15), the power within 0.00001 mW and the first-stage error within 0.00001 % (``signoff sim`` of the cal bench at the four corners and at ff_hot_high, working tree of the next commit). The 44 runs took 63.9 CPU minutes against 42.6 in the sign-off run at 1e-15.

@@ -25,7 +25,7 @@ The LNA core, the trim mirror and the gain device are drawn in Magic Tcl (layout
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/coulna.toml` in `.ci/run` on a fresh clone of commit 9a3b445, in which every bench simulates lna_core, trim_mirror and gain_device from their merged extraction, and bias_core, the comparator, the gain ladder and the kit's buffers from their schematics with junction areas. signoff labels such a row "met on the schematic", because some cells have no layout. The worst corner is given for each row, and doc/datasheet.rst has every corner.
+Every figure below comes from the sign-off run `signoff run signoff/coulna.toml` in `.ci/run` on a fresh clone of commit a61f28e, which ended in SIGNOFF PASS, in which every bench simulates lna_core, trim_mirror and gain_device from their merged extraction, and bias_core, the comparator, the gain ladder and the kit's buffers from their schematics with junction areas. signoff labels such a row "met on the schematic", because some cells have no layout. The worst corner is given for each row, and doc/datasheet.rst has every corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -33,8 +33,8 @@ Every figure below comes from the sign-off run `signoff run signoff/coulna.toml`
 | NF at step 0, extracted core | at most 4.5 dB | 2.93 dB | ss_hot |
 | S11, 2.40 to 2.48 GHz, steps 0 and 7, extracted core | at most -8 dB | -13.71 dB | ff_cold |
 | Gain range, extracted core | at least 10 dB | 16.33 dB | ff_cold |
-| First-stage current after calibration, 10 mismatch samples | within 5 % | -2.12 to +2.06 % in the 31 samples that finished (pending, see below) | |
-| Calibration cycles | at most 12 | 10 at 3 of the 4 corners (pending, see below) | |
+| First-stage current after calibration, 10 mismatch samples | within 5 % | -2.27 to +2.06 % | ss_hot sample 7 |
+| Calibration cycles | at most 12 | 10 | every corner |
 | Supply power after calibration | at most 10 mW | 6.62 mW | tt |
 | NF at typical, extracted core (stretch) | at most 3.5 dB | 2.11 dB | tt |
 | IIP3 at step 7 (stretch) | at least -8 dBm | -12.16 dBm, missed | tt |
@@ -57,20 +57,19 @@ The project adds rows of its own:
 | Drop in gain from one step to the next | 1 to 4 dB | 1.50 to 3.62 dB | ff_cold, ss_cold |
 | Model less transistors at the step where they differ most | within 1 dB | +0.15 dB | ss_cold, step 0 |
 | The model's own maximum-step gain | at least 18 dB | 31.55 dB | ss_hot |
-| Transient code less operating-point code, 10 samples, 3 pF on iref | within 1 LSB | -1 to 0 (pending, see below) | |
-| Transient code's distance from either end of the range, 10 samples | at least 4 | 9 (pending, see below) | |
+| Transient code less operating-point code, 10 samples, 3 pF on iref | within 1 LSB | -1 to 0 | every corner |
+| Transient code's distance from either end of the range, 10 samples | at least 4 | 9 | ss_cold sample 7 |
 | M1 and its diode as separate transistors in the simulated netlist | at least 8 | 8 and 8 | |
 | Comparator decisions and output in its reset half-period | 0 errors | 0, 0 | every corner |
 | Gain, NF and mu with the code found at the other end of the temperature range | 18 dB, 4.5 dB, 1 | 29.84 dB (ff_cold), 2.80 dB (ss_hot), 1.0140 (ss_cold) | |
 | LU.b and wide-metal spacing on each drawn cell (benches/rules.py) | 0 | 0 | |
 
-The run ended in SIGNOFF OPEN, because the rows first_stage_current, cal_code_agreement, cal_code_headroom and cal_cycles stand in signoff/pending. In the sign-off run of commit 9a3b445, 10 of the 44 runs stopped (ff_cold, ff_cold sample 2, ff_cold sample 5, ff_cold sample 7, ff_cold sample 8, ss_hot sample 3, ss_hot sample 5, ss_hot sample 7, ss_hot sample 9, tt sample 2). The samples that finished meet every row: first-stage current -2.12 to +2.06 % over the 31 samples that finished, code difference -1 to 0 LSB, codes at least 9 from either end. The cause is not found, and doc/failures.rst ("Samples stopped at the first clock edges after reset") lists what was tried. `signoff run` on signoff/lna_core.toml, signoff/trim_mirror.toml and signoff/gain_device.toml ended in SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at every corner. The five planted faults each failed their row: a trim reset left out of the logic (logic_reset), tank 1's capacitor Ct1 drawn 22.4 um a side where 12.4 um is meant (gain_max, and in a second entry the model's own gain, model_gain_max), the start-up injector wired to the wrong node (startup), and a gap in the substrate-tie ring round M1 (lna_core_lub). The committed model parameter files (model/parameters/) equalled the ones fitted in the run.
+The run ended in SIGNOFF PASS with signoff/pending empty, and all 44 cal transients (the nominal run and 10 mismatch samples at each corner) finished. `signoff run` on signoff/lna_core.toml, signoff/trim_mirror.toml and signoff/gain_device.toml ended in SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at every corner. The five planted faults each failed their row: a trim reset left out of the logic (logic_reset), tank 1's capacitor Ct1 drawn 22.4 um a side where 12.4 um is meant (gain_max, and in a second entry the model's own gain, model_gain_max), the start-up injector wired to the wrong node (startup), and a gap in the substrate-tie ring round M1 (lna_core_lub). The committed model parameter files (model/parameters/) equalled the ones fitted in the run.
 
 `make first-stage` (outside CI) runs the cal bench with 20 mismatch samples at the four corners and at ff_hot_high, and `make plots` draws the datasheet's curves (doc/*.png) from the benches' own output, installing matplotlib into a virtual environment under build/.
 
 ## Not built or not tested yet
 
-- Some whole-circuit cal transients stop with "timestep too small" at the first clock edges after reset, so four rows are pending (above).
 - IIP3 at step 7 misses the specification's stretch goal of -8 dBm (-12.16 dBm at tt) since tank 1 lost its damping resistor. Stretch rows gate nothing, so it is printed as a note by the sign-off and is not in signoff/pending.
 - `make first-stage` (20 samples at every corner and at ff_hot_high) and `make plots` have not been run on this design, so the datasheet's first-stage statistics and curves are from the earlier design and say so.
 - xschem/trim_mirror.sch is generated by xschem/trim_mirror.py as a wired sheet of instance arrays. Its netlist matches the layout in LVS, but the sheet has not been rendered and looked at in xschem.
@@ -92,25 +91,25 @@ It sets up the machine as above and calls `make test`.
 
 It netlists the xschem cells, draws the three layouts with Magic, extracts them and merges their parallel fingers, builds the logic's d_cosim library with Verilator, lints and synthesises the logic, runs the unit tests of the project's own scripts, fits the model's parameter files at the four corners with the model bench, and then runs `signoff run` on the three cells' configurations and on signoff/coulna.toml. tools/test.sh installs the Debian packages that the build uses, prints signoff/pending and calls `make test`, and `.ci/run` calls tools/test.sh.
 
-Magic's extraction lists every finger as a device (2,843 transistors in trim_mirror, 206 in lna_core and 16 in gain_device). Every bench simulates build/merged/ instead, where layout/merge_fingers.py merges parallel fingers into one device of summed width, finger count and junction areas: every finger between the same nets in trim_mirror (118 transistors), and only the fingers of one drawn transistor in lna_core (32, with M1 and its diode 8 each) and gain_device (1). The cal transient runs at the default reltol with a 20 ns step ceiling, and its operating points at reltol 1e-4. On commit 65a339f, before these changes, one cal run at tt took 202 s of CPU. With the merge and the transient's numerics it took 66 s, with the same codes over the 10 tt samples and the first-stage error within 0.0001 % (ngspice's own CPU time, hand runs and `signoff sim`, described in doc/failures.rst).
+Magic's extraction lists every finger as a device (2,843 transistors in trim_mirror, 206 in lna_core and 16 in gain_device). Every bench simulates build/merged/ instead, where layout/merge_fingers.py merges parallel fingers into one device of summed width, finger count and junction areas: every finger between the same nets in trim_mirror (118 transistors), and only the fingers of one drawn transistor in lna_core (32, with M1 and its diode 8 each) and gain_device (1). The cal transient runs at the default reltol with a 20 ns step ceiling and chgtol 1e-16 C, and its operating points at reltol 1e-4. The microcontroller's clock edge is eight sources in series, one 2 ns ramp with a breakpoint every 0.25 ns: with one source and the default chgtol, some mismatch samples stopped with "timestep too small" at the first clock edges (doc/failures.rst, "Samples stopped at the first clock edges after reset"). On commit 65a339f, before these changes, one cal run at tt took 202 s of CPU. With the merge and the transient's numerics it took 66 s, with the same codes over the 10 tt samples and the first-stage error within 0.0001 % (ngspice's own CPU time, hand runs and `signoff sim`, described in doc/failures.rst). The finer chgtol that lets every sample finish raised it to about 83 s (60.6 CPU minutes over the 44 cal runs of the sign-off run of commit a61f28e).
 
-`.ci/run` in a fresh clone of commit 9a3b445 with an empty HOME took 17.2 minutes wall and 96 CPU minutes on 8 cores (`/usr/bin/time`), with nothing else running. The benches' share, from `python3 tools/cpu_table.py build/signoff/coulna --untimed trim,logic,flow,model,rules,instances` on that run's folder (ngspice's CPU time in each run log, fault reruns included):
+`.ci/run` in a fresh clone of commit a61f28e with an empty HOME took 15.2 minutes wall and 94.0 CPU minutes on 8 cores (`/usr/bin/time`: 5591 s user and 51 s system), with nothing else running. The benches' share, from `python3 tools/cpu_table.py build/signoff/coulna --untimed trim,logic,flow,model,rules,instances` on that run's folder (ngspice's CPU time in each run log, fault reruns included):
 
 | runs of | bench | runs | CPU minutes |
 |---|---|---|---|
-| . | cal | 44 | 38.9 |
-| . | cmp | 4 | 1.7 |
-| . | iip3 | 1 | 4.7 |
-| . | rf | 4 | 2.0 |
-| . | stab | 4 | 2.1 |
-| . | start | 8 | 1.5 |
-| . | steps | 4 | 2.8 |
-| . | top | 4 | 19.0 |
-| faults/startup_gate_sense/run | start | 8 | 1.4 |
-| faults/tank1_capacitor_digit/run | rf | 4 | 2.2 |
-| all | | 85 | 76.1 |
+| . | cal | 44 | 60.6 |
+| . | cmp | 4 | 1.0 |
+| . | iip3 | 1 | 2.9 |
+| . | rf | 4 | 1.3 |
+| . | stab | 4 | 1.6 |
+| . | start | 8 | 1.0 |
+| . | steps | 4 | 1.5 |
+| . | top | 4 | 11.1 |
+| faults/startup_gate_sense/run | start | 8 | 0.8 |
+| faults/tank1_capacitor_digit/run | rf | 4 | 1.1 |
+| all | | 85 | 82.8 |
 
-The rest is the build, the unit tests, the model fit, the three cells' DRC, LVS and extraction, the logic bench, the flow and the command benches, which print no CPU time of their own. On 2 cores the same work would need about 55 minutes, an estimate from these CPU minutes that has not been measured.
+The rest is the build, the unit tests, the model fit, the three cells' DRC, LVS and extraction, the logic bench, the flow and the command benches, which print no CPU time of their own. No run on 2 cores has been timed: one started under taskset on two cores of this machine was lost when the machine was shut down. At 94 CPU minutes, 2 cores need at least 47 minutes wall, an estimate and not a measurement.
 
 ## Tools
 
