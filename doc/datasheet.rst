@@ -359,7 +359,7 @@ The power-up calibration at tt, from the nominal cal run in ``make plots`` on co
 .. image:: calibration.png
 
 
-``make first-stage`` runs the cal bench with 20 mismatch samples at every corner of the specification and at ff_hot_high (ff, 85 C, 1.32 V, fast passives), outside CI, and benches/first_stage.py gives the statistics below, on the extracted core. The table is from the earlier design (B = 40, tank 1 damped, fingers not merged) and has not been run again on this one. The 10 samples of each corner in the sign-off run are in the Performance table, and those at ff_hot_high in the crossings section. The four corners of the specification were run on commit fd868a8 with the coil coefficient of 42e79bf added, and ff_hot_high on the tree of 42e79bf. The changes between the two (the gain ladder, the model and the wired schematics, whose netlists are unchanged) do not touch the bias or calibration path. Every sample is within the specification's 5 %, and 3 sigma about the mean is within 4 % at every corner.
+``make first-stage`` runs the cal bench with 20 mismatch samples at every corner of the specification and at ff_hot_high (ff, 85 C, 1.32 V, fast passives), outside CI, and benches/first_stage.py gives the statistics below, on the extracted core. The table is from ``make first-stage FIRST_STAGE_JOBS=5`` on a fresh clone of commit a61f28e, where all 100 runs finished. The 10 samples of each corner in the sign-off run are in the Performance table, and those at ff_hot_high in the crossings section. Every sample is within the specification's 5 %, and 3 sigma about the mean is within 3.2 % at every corner. The codes ended 7 to 9 at ff_hot_high and 24 to 27 at ff_cold, and every transient code was within 1 of its operating-point search.
 
 .. list-table::
    :header-rows: 1
@@ -371,35 +371,37 @@ The power-up calibration at tt, from the nominal cal run in ``make plots`` on co
      - Sigma (%)
      - abs(mean) + 3 sigma (%)
    * - tt
-     - -1.70
-     - +2.02
-     - -0.15
-     - 0.99
-     - 3.14
+     - -1.96
+     - +1.07
+     - -0.48
+     - 0.86
+     - 3.05
    * - ss_hot
-     - -2.05
-     - +0.83
-     - -0.33
-     - 0.75
-     - 2.57
+     - -2.27
+     - +0.67
+     - -0.54
+     - 0.72
+     - 2.70
    * - ss_cold
-     - -2.29
-     - +1.40
-     - -0.46
-     - 0.89
-     - 3.12
+     - -2.12
+     - +0.88
+     - -0.81
+     - 0.71
+     - 2.93
    * - ff_cold
-     - -2.16
-     - +2.30
-     - +0.01
-     - 1.07
-     - 3.22
+     - -1.65
+     - +2.06
+     - -0.01
+     - 1.04
+     - 3.11
    * - ff_hot_high
-     - -1.69
-     - +2.14
-     - +0.24
-     - 1.17
-     - 3.75
+     - -1.51
+     - +1.84
+     - +0.27
+     - 0.90
+     - 2.97
+
+The plot below is from the earlier design (``make plots`` on commit 42e79bf) and has not been drawn again.
 
 .. image:: first_stage.png
 
