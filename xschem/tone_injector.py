@@ -126,10 +126,10 @@ def tone_injector():
     s.text(x_end + 110, 60, "%.0f fF holds x near 0.2 V of tone at 1.08 V," % cmim_ff(FIXED_SIDE))
     s.text(x_end + 110, 85, "where the coupling switch stays linear")
     rp, rm = (x_end + 200, 0), (x_end + 200, 60)
-    s.lines.append("C {%srppd.sym} %g %g 0 0 {name=Rreturn w=0.5e-6 l=95.8846e-6 model=rppd body=vss spiceprefix=X b=0 m=1}"
+    s.lines.append("C {%srppd.sym} %g %g 0 0 {name=Rreturn w=0.5e-6 l=18.9615e-6 model=rppd body=vss spiceprefix=X b=0 m=1}"
                    % (PR, x_end + 200, 30))
     s.wire(rm, (x_end + 200, 300))
-    s.text(x_end + 210, 120, "50 kohm dc return for x")
+    s.text(x_end + 210, 120, "10 kohm dc return for x, 3 ns with the bank")
     s.rail(0, taps + [x_end + 40, x_end + 100, x_end + 200, x_end + 320])
     s.label(x_end + 40, 0, "x")
 
