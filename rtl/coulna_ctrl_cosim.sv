@@ -1,28 +1,41 @@
 // ngspice's vlnggen orders the ports of the top module its own way, so
 // the controller is reached through one input and one output vector.
 module coulna_ctrl_cosim (
-  input  logic [5:0]  in,
-  output logic [18:0] out
+  input  logic [7:0]  in,
+  output logic [28:0] out
 );
 
   logic [5:0] trim;
-  logic [7:0] gsel;
+  logic [7:0] gcode;
+  logic [2:0] atten;
   logic       done, cal_ok, cmp_en, ref_en, rep_en;
+  logic       gzero, tone_en, det_en, az, gcmp_en, gcal_done, gcal_ok;
 
   coulna_ctrl ctrl (
-    .clk    (in[0]),
-    .rst_n  (in[1]),
-    .cmp    (in[2]),
-    .gain   (in[5:3]),
-    .trim   (trim),
-    .gsel   (gsel),
-    .done   (done),
-    .cal_ok (cal_ok),
-    .cmp_en (cmp_en),
-    .ref_en (ref_en),
-    .rep_en (rep_en)
+    .clk       (in[0]),
+    .rst_n     (in[1]),
+    .cmp       (in[2]),
+    .gain      (in[5:3]),
+    .gcmp      (in[6]),
+    .gcal      (in[7]),
+    .trim      (trim),
+    .done      (done),
+    .cal_ok    (cal_ok),
+    .cmp_en    (cmp_en),
+    .ref_en    (ref_en),
+    .rep_en    (rep_en),
+    .gzero     (gzero),
+    .gcode     (gcode),
+    .atten     (atten),
+    .tone_en   (tone_en),
+    .det_en    (det_en),
+    .az        (az),
+    .gcmp_en   (gcmp_en),
+    .gcal_done (gcal_done),
+    .gcal_ok   (gcal_ok)
   );
 
-  assign out = {rep_en, ref_en, cmp_en, cal_ok, done, gsel, trim};
+  assign out = {gcal_ok, gcal_done, gcmp_en, az, det_en, tone_en, atten, gcode, gzero,
+                rep_en, ref_en, cmp_en, cal_ok, done, trim};
 
 endmodule

@@ -8,7 +8,10 @@ module model_tb;
   logic rst_n = 1'b0;
   logic [2:0] gain = 3'd0;
   logic cmp, done, cal_ok, cmp_en, ref_en, rep_en;
+  logic gzero, tone_en, det_en, az, gcmp_en, gcal_done, gcal_ok;
   logic [5:0] trim;
+  logic [7:0] gcode;
+  logic [2:0] atten;
   logic [7:0] gsel;
   real iref = 10.0e-6;
   real vref, vrep, ifirst, gain_db;
@@ -16,11 +19,35 @@ module model_tb;
   real stage1_current;
   integer edges = 0;
 
+  // no gain search, so every step keeps its typical code
   coulna_ctrl ctrl (
-    .clk(clk), .rst_n(rst_n), .cmp(cmp), .gain(gain),
-    .trim(trim), .gsel(gsel), .done(done), .cal_ok(cal_ok),
-    .cmp_en(cmp_en), .ref_en(ref_en), .rep_en(rep_en)
+    .clk(clk), .rst_n(rst_n), .cmp(cmp), .gcmp(1'b0), .gcal(1'b0), .gain(gain),
+    .trim(trim), .done(done), .cal_ok(cal_ok),
+    .cmp_en(cmp_en), .ref_en(ref_en), .rep_en(rep_en),
+    .gzero(gzero), .gcode(gcode), .atten(atten), .tone_en(tone_en), .det_en(det_en),
+    .az(az), .gcmp_en(gcmp_en), .gcal_done(gcal_done), .gcal_ok(gcal_ok)
   );
+
+  // the model knows a step by its typical code
+  always @* begin
+    gsel = 8'd0;
+    if (gzero === 1'b1)
+      gsel = 8'd1;
+    else if (gcode === ctrl.TYPICAL_GCODE1)
+      gsel = 8'd2;
+    else if (gcode === ctrl.TYPICAL_GCODE2)
+      gsel = 8'd4;
+    else if (gcode === ctrl.TYPICAL_GCODE3)
+      gsel = 8'd8;
+    else if (gcode === ctrl.TYPICAL_GCODE4)
+      gsel = 8'd16;
+    else if (gcode === ctrl.TYPICAL_GCODE5)
+      gsel = 8'd32;
+    else if (gcode === ctrl.TYPICAL_GCODE6)
+      gsel = 8'd64;
+    else if (gcode === ctrl.TYPICAL_GCODE7)
+      gsel = 8'd128;
+  end
 
   coulna_model analog (
     .clk(clk), .cmp_en(cmp_en), .ref_en(ref_en), .rep_en(rep_en),
