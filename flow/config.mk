@@ -6,9 +6,9 @@ export VERILOG_FILES = $(COULNA_ROOT)/rtl/coulna_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(COULNA_ROOT)/flow/constraint.sdc
 
-# the stock power ring needs a core of about 100 um
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+# about 9200 um2 of cells, half of them registers, at 40 % of the core
+export DIE_AREA = 0 0 190 190
+export CORE_AREA = 20 20 170 170
 export PLACE_DENSITY = 0.5
 
 # repair against both corners, as the rows are judged

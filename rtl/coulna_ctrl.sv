@@ -77,6 +77,7 @@ module coulna_ctrl #(
   assign ref_en = ~done;
   assign rep_en = ~done;
 
+  // typical code of the selected step
   logic [7:0] typical_gcode;
 
   always_comb begin
@@ -179,7 +180,7 @@ module coulna_ctrl #(
     end
   end
 
-  // az falls in mid-phase a; a negedge flop keeps the clock out of the logic
+  // az falls in mid-phase a on a negedge flop, because gating it with clk would put the clock into the logic
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
       zero_half <= 1'b0;
