@@ -6,14 +6,17 @@ export VERILOG_FILES = $(COULNA_ROOT)/rtl/coulna_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(COULNA_ROOT)/flow/constraint.sdc
 
-# about 9200 um2 of cells, half of them registers, at 40 % of the core
-export DIE_AREA = 0 0 190 190
-export CORE_AREA = 20 20 170 170
-export PLACE_DENSITY = 0.5
+# about 9200 um2 of logic and as much again of hold delay cells, which are
+# inserted after placement, so the logic is spread to leave them room
+export DIE_AREA = 0 0 230 230
+export CORE_AREA = 20 20 210 210
+export PLACE_DENSITY = 0.3
 
 # repair against both corners, as the rows are judged
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
+export PRE_CTS_TCL = $(COULNA_ROOT)/flow/repair_budget.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(COULNA_ROOT)/flow/repair_budget.tcl
 
 # fanout limit of 8 in the liberty binds the clock tree too
 export CTS_CLUSTER_SIZE = 8

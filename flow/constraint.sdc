@@ -2,10 +2,7 @@ current_design coulna_ctrl
 
 set clk_period 1000.0
 create_clock -name clk -period $clk_period [get_ports clk]
-set_clock_uncertainty -setup 1.0 [get_clocks clk]
-# jitter of the microcontroller's clock cancels in a hold check, and the tree's skew is propagated,
-# so hold keeps only a small margin; at 1.0 ns every register loop needed about 0.9 ns of delay cells
-set_clock_uncertainty -hold 0.1 [get_clocks clk]
+set_clock_uncertainty 1.0 [get_clocks clk]
 
 # both comparators settle after the falling edge, half a period before they are sampled
 set_input_delay 600.0 -clock clk [get_ports {cmp gcmp}]
