@@ -14,7 +14,7 @@ module logic_reset_tb;
   logic [2:0] gain = 3'd0;
   logic [5:0] trim;
   logic [7:0] gcode;
-  logic [2:0] atten;
+  logic [7:1] drive;
   logic done, cal_ok, cmp_en, ref_en, rep_en;
   logic gzero, tone_en, det_en, az, gcmp_en, gcal_done, gcal_ok;
   integer unknown = 0;
@@ -25,7 +25,7 @@ module logic_reset_tb;
     .clk(clk), .rst_n(rst_n), .cmp(cmp), .gcmp(gcmp), .gcal(gcal), .gain(gain),
     .trim(trim), .done(done), .cal_ok(cal_ok),
     .cmp_en(cmp_en), .ref_en(ref_en), .rep_en(rep_en),
-    .gzero(gzero), .gcode(gcode), .atten(atten), .tone_en(tone_en), .det_en(det_en),
+    .gzero(gzero), .gcode(gcode), .drive(drive), .tone_en(tone_en), .det_en(det_en),
     .az(az), .gcmp_en(gcmp_en), .gcal_done(gcal_done), .gcal_ok(gcal_ok)
   );
 
@@ -33,7 +33,7 @@ module logic_reset_tb;
 
   task automatic sample;
     logic [OUTPUTS-1:0] outputs;
-    outputs = {gcal_ok, gcal_done, gcmp_en, az, det_en, tone_en, atten, gcode, gzero,
+    outputs = {gcal_ok, gcal_done, gcmp_en, az, det_en, tone_en, drive, gcode, gzero,
                rep_en, ref_en, cmp_en, cal_ok, done, trim};
     samples = samples + 1;
     for (int i = 0; i < OUTPUTS; i++)

@@ -27,6 +27,7 @@ module logic_tb;
   logic gzero, tone_en, det_en, az, gcmp_en, gcal_done, gcal_ok;
   logic [5:0] trim;
   logic [7:0] gcode;
+  logic [7:1] drive;
   logic [2:0] atten;
   logic [7:0] gsel;
   real iref = 0.0;
@@ -71,7 +72,7 @@ module logic_tb;
     .clk(clk), .rst_n(rst_n), .cmp(cmp), .gcmp(gcmp), .gcal(gcal), .gain(gain),
     .trim(trim), .done(done), .cal_ok(cal_ok),
     .cmp_en(cmp_en), .ref_en(ref_en), .rep_en(rep_en),
-    .gzero(gzero), .gcode(gcode), .atten(atten), .tone_en(tone_en), .det_en(det_en),
+    .gzero(gzero), .gcode(gcode), .drive(drive), .tone_en(tone_en), .det_en(det_en),
     .az(az), .gcmp_en(gcmp_en), .gcal_done(gcal_done), .gcal_ok(gcal_ok)
   );
 
@@ -105,6 +106,14 @@ module logic_tb;
       for (int step = 1; step < 8; step++)
         if (gcode === typical_gcode(step))
           gsel = 8'd1 << step;
+  end
+
+  // attenuator setting read back from the drive lines, which must form a thermometer
+  always @* begin
+    if (drive === 7'd0)
+      atten = tone_en === 1'b1 ? 3'd7 : 3'd0;
+    else
+      atten = 3'(7 - $countones(drive));
   end
 
   // comparator input
@@ -201,6 +210,8 @@ module logic_tb;
     logic phase_b, tone_phase;
     logic [7:0] code;
     period = gain_period();
+    check(drive === 7'(7'h7f << (7 - $countones(drive))) && (tone_en === 1'b1 || drive === 7'd0),
+          $sformatf("%s: drive lines %b with tone_en %b are no thermometer", where, drive, tone_en));
     check(det_en === gain_running, $sformatf("%s: det_en %b", where, det_en));
     check(gcal_done === expected_gcal_done && gcal_ok === expected_gcal_ok,
           $sformatf("%s: gcal_done %b gcal_ok %b, expected %b %b", where, gcal_done, gcal_ok,

@@ -23,7 +23,7 @@ module coulna_ctrl #(
   output logic       rep_en,
   output logic       gzero,
   output logic [7:0] gcode,
-  output logic [2:0] atten,
+  output logic [7:1] drive,
   output logic       tone_en,
   output logic       det_en,
   output logic       az,
@@ -189,6 +189,13 @@ module coulna_ctrl #(
   end
 
   assign az = zero_phase && !zero_half;
+
+  // attenuator setting, 2 dB a step, sent as the tone injector's thermometer of drive lines
+  logic [2:0] atten;
+
+  always_comb
+    for (int line = 1; line <= 7; line++)
+      drive[line] = tone_en && atten < 3'(line);
 
   // step and tone, combinational from gain outside a search so they work with the clock stopped
   always_comb begin

@@ -2,12 +2,12 @@
 // the controller is reached through one input and one output vector.
 module coulna_ctrl_cosim (
   input  logic [7:0]  in,
-  output logic [28:0] out
+  output logic [32:0] out
 );
 
   logic [5:0] trim;
   logic [7:0] gcode;
-  logic [2:0] atten;
+  logic [7:1] drive;
   logic       done, cal_ok, cmp_en, ref_en, rep_en;
   logic       gzero, tone_en, det_en, az, gcmp_en, gcal_done, gcal_ok;
 
@@ -26,7 +26,7 @@ module coulna_ctrl_cosim (
     .rep_en    (rep_en),
     .gzero     (gzero),
     .gcode     (gcode),
-    .atten     (atten),
+    .drive     (drive),
     .tone_en   (tone_en),
     .det_en    (det_en),
     .az        (az),
@@ -35,7 +35,7 @@ module coulna_ctrl_cosim (
     .gcal_ok   (gcal_ok)
   );
 
-  assign out = {gcal_ok, gcal_done, gcmp_en, az, det_en, tone_en, atten, gcode, gzero,
+  assign out = {gcal_ok, gcal_done, gcmp_en, az, det_en, tone_en, drive, gcode, gzero,
                 rep_en, ref_en, cmp_en, cal_ok, done, trim};
 
 endmodule

@@ -11,7 +11,7 @@ module model_tb;
   logic gzero, tone_en, det_en, az, gcmp_en, gcal_done, gcal_ok;
   logic [5:0] trim;
   logic [7:0] gcode;
-  logic [2:0] atten;
+  logic [7:1] drive;
   logic [7:0] gsel;
   real iref = 10.0e-6;
   real vref, vrep, ifirst, gain_db;
@@ -24,7 +24,7 @@ module model_tb;
     .clk(clk), .rst_n(rst_n), .cmp(cmp), .gcmp(1'b0), .gcal(1'b0), .gain(gain),
     .trim(trim), .done(done), .cal_ok(cal_ok),
     .cmp_en(cmp_en), .ref_en(ref_en), .rep_en(rep_en),
-    .gzero(gzero), .gcode(gcode), .atten(atten), .tone_en(tone_en), .det_en(det_en),
+    .gzero(gzero), .gcode(gcode), .drive(drive), .tone_en(tone_en), .det_en(det_en),
     .az(az), .gcmp_en(gcmp_en), .gcal_done(gcal_done), .gcal_ok(gcal_ok)
   );
 
