@@ -10,13 +10,13 @@ cal: power-up calibration of the whole circuit on transistors
 xsupply vdd 0 bench_supply_ramp level={vdd} ramp=1u
 vlevel level 0 {vdd}
 rlevel level 0 1meg
-xmcu clk rst_n iref gain2 gain1 gain0 done 0 microcontroller level={vdd} step=0
+xmcu clk rst_n iref gain2 gain1 gain0 tone gcal done 0 microcontroller level={vdd} step=0
 
 rport rf_src rf_in 50
 vport rf_src 0 0
 xload rf_out 0 mixer_load
 
-xdut vdd 0 rf_in rf_out iref clk rst_n gain2 gain1 gain0 done cal_ok
+xdut vdd 0 rf_in rf_out iref clk rst_n gain2 gain1 gain0 tone gcal done cal_ok gcal_done gcal_ok
 + trim5 trim4 trim3 trim2 trim1 trim0 coulna supply={vdd}
 
 .control

@@ -22,6 +22,18 @@ coils=$($fit coils spice/coulna_analog.spice) || fail "no coils in spice/coulna_
 resistor=$($fit resistor "$netlist") || fail "no beta multiplier resistor in $netlist"
 read -r bias_node bias_w bias_l bias_b <<< "$resistor"
 
+# the controller's typical gain codes, as decimal codes and as the hi and lo levels of their bits
+gcode_sed=()
+for step in 1 2 3 4 5 6 7; do
+  code=$(sed -n "s/.*TYPICAL_GCODE$step = 8'd\([0-9]*\).*/\1/p" rtl/coulna_ctrl.sv)
+  [ -n "$code" ] || fail "no TYPICAL_GCODE$step in rtl/coulna_ctrl.sv"
+  bits=""
+  for bit in 7 6 5 4 3 2 1 0; do
+    if [ $(( (code >> bit) & 1 )) -eq 1 ]; then bits="$bits hi"; else bits="$bits lo"; fi
+  done
+  gcode_sed+=(-e "s|\$GCODE_BITS$step|${bits# }|g" -e "s|\$GCODE$step\b|$code|g")
+done
+
 # deck NAME: the title, the corner, the cells and the coils, then the deck's body
 deck() {
   {
@@ -35,7 +47,7 @@ deck() {
     fi
     tail -n +2 "benches/model/$1.sp"
   } | sed -e "s|\$ROOT|$root|g" -e "s|\$BIAS_NODE|$bias_node|g" -e "s|\$BIAS_W|$bias_w|g" \
-          -e "s|\$BIAS_L|$bias_l|g" -e "s|\$BIAS_B|$bias_b|g" > "$work/$1.sp"
+          -e "s|\$BIAS_L|$bias_l|g" -e "s|\$BIAS_B|$bias_b|g" "${gcode_sed[@]}" > "$work/$1.sp"
 }
 
 simulate() {

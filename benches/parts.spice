@@ -38,14 +38,14 @@ vsense drain pin 0
 croute pin vss {cpin}
 .ends mcu_reference
 
-* microcontroller: clock and reset behind 100 ohm, gain step, and the reference lent until one edge after done
+* microcontroller: clock and reset behind 100 ohm, gain step, gcal and the tone, and the reference lent until one edge after done
 * rising clock edges at 1.5 us, 2.5 us and on, 2 ns ramps, high for 498 ns; reset released at 2.2 us.
 * The clock is eight sources in series, each rising by an eighth of the level over 0.25 ns, 0.25 ns
 * after the one before: together one 2 ns ramp, and each source's corners are breakpoints that hold
 * the time step within the edge. With the clock as one source, Newton's iterates on the comparator
 * ran to NaN at some edges, the smaller steps that followed started from them, and the run stopped
 * (timestep too small), in some mismatch samples only.
-.subckt microcontroller clk rst_n iref gain2 gain1 gain0 done vss level=1.2 step=0
+.subckt microcontroller clk rst_n iref gain2 gain1 gain0 tone gcal done vss level=1.2 step=0 gcal=0 tone_on=0 tone_start=0
 vclock0 clock_src piece1 pulse(0 {level/8} 1500n 0.25n 0.25n 499.75n 1u)
 vclock1 piece1 piece2 pulse(0 {level/8} 1500.25n 0.25n 0.25n 499.75n 1u)
 vclock2 piece2 piece3 pulse(0 {level/8} 1500.5n 0.25n 0.25n 499.75n 1u)
@@ -63,6 +63,13 @@ vgain0 gain0_src vss {level*(step-2*floor(step/2))}
 rgain2 gain2_src gain2 1k
 rgain1 gain1_src gain1 1k
 rgain0 gain0_src gain0 1k
+* gain calibration asked for with gcal=1, and the synthesizer's 2.44 ghz tone from tone_start with tone_on=1
+* the tone is a full-swing sine, which the injector's nand gates square; an idle pulse source would still
+* put a breakpoint at every edge of the whole transient
+vgcal gcal_src vss {level*gcal}
+rgcal gcal_src gcal 1k
+vtone tone_src vss sin({level*tone_on/2} {level*tone_on/2} 2.44g {tone_start})
+rtone tone_src tone 50
 xreference iref enable vss mcu_reference level={level}
 rdone_sense done done_sense 1meg
 rclock_sense clk clock_sense 1meg

@@ -42,6 +42,32 @@ rcmp_en cmp_en_src cmp_en 1k
 rclk clk_src clk 1k
 vreference_enable reference_enable 0 {vdd}
 
+* gain calibration idle: tone stopped, injector, detector and second comparator off
+vtone tone_src 0 dc 0 sin(0 0 2.44g)
+rtone tone_src tone 50
+vtone_en tone_en_src 0 0
+rtone_en tone_en_src tone_en 1k
+vdrive7 drive7_src 0 0
+vdrive6 drive6_src 0 0
+vdrive5 drive5_src 0 0
+vdrive4 drive4_src 0 0
+vdrive3 drive3_src 0 0
+vdrive2 drive2_src 0 0
+vdrive1 drive1_src 0 0
+rdrive7 drive7_src drive7 1k
+rdrive6 drive6_src drive6 1k
+rdrive5 drive5_src drive5 1k
+rdrive4 drive4_src drive4 1k
+rdrive3 drive3_src drive3 1k
+rdrive2 drive2_src drive2 1k
+rdrive1 drive1_src drive1 1k
+vdet_en det_en_src 0 0
+rdet_en det_en_src det_en 1k
+vaz az_src 0 0
+raz az_src az 1k
+vgcmp_en gcmp_en_src 0 0
+rgcmp_en gcmp_en_src gcmp_en 1k
+
 * temperature probe for the control script only
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1meg

@@ -10,7 +10,7 @@ top: whole circuit calibrates itself, then amplifies a 2.44 ghz tone at step 0
 xsupply vdd 0 bench_supply_ramp level={vdd} ramp=1u
 vlevel level 0 {vdd}
 rlevel level 0 1meg
-xmcu clk rst_n iref gain2 gain1 gain0 done 0 microcontroller level={vdd} step=0
+xmcu clk rst_n iref gain2 gain1 gain0 tone gcal done 0 microcontroller level={vdd} step=0
 
 * 1 mv incident from 13 us, after the reference is released
 vport rf_src 0 dc 0 sin(0 2m 2.44g 13u)
@@ -21,7 +21,7 @@ xload rf_out 0 mixer_load
 vsteps steps 0 pwl(0 0 5p 1m 10p 0) td=13u r=0
 rsteps steps 0 1meg
 
-xdut vdd 0 rf_in rf_out iref clk rst_n gain2 gain1 gain0 done cal_ok
+xdut vdd 0 rf_in rf_out iref clk rst_n gain2 gain1 gain0 tone gcal done cal_ok gcal_done gcal_ok
 + trim5 trim4 trim3 trim2 trim1 trim0 coulna supply={vdd}
 
 .control

@@ -2,8 +2,9 @@
 
 .subckt coulna_analog vdd vss rf_in rf_out iref clk
 + trim5 trim4 trim3 trim2 trim1 trim0
-+ gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0
++ gzero gcode7 gcode6 gcode5 gcode4 gcode3 gcode2 gcode1 gcode0
 + cmp_en ref_en rep_en cmp
++ tone tone_en drive7 drive6 drive5 drive4 drive3 drive2 drive1 det_en az gcmp_en gcmp
 
 * bias and trim
 xbias vdd vss pbias pcas bias_core
@@ -27,7 +28,12 @@ cw_rf_out rf_out vss 40f
 
 * gain control
 xgain d1 vctrl vss gain_device
-xladder vdd vss g7 g6 g5 g4 g3 g2 g1s g0 vctrl gain_ladder
+xdac vdd vss gz gc7 gc6 gc5 gc4 gc3 gc2 gc1 gc0 vctrl gain_dac
+
+* gain-step calibration
+xinject vdd vss tone ten dr1 dr2 dr3 dr4 dr5 dr6 dr7 lg_in tone_injector
+xdetect vdd vss den azb rf_out det_p det_n power_detector
+xgcmp vdd vss ck gcen det_p det_n gcmp_raw comparator
 
 * interface buffers
 xbt5 t5 trim5 vdd vss sg13g2_buf_1
@@ -36,18 +42,31 @@ xbt3 t3 trim3 vdd vss sg13g2_buf_1
 xbt2 t2 trim2 vdd vss sg13g2_buf_1
 xbt1 t1 trim1 vdd vss sg13g2_buf_1
 xbt0 t0 trim0 vdd vss sg13g2_buf_1
-xbg7 g7 gsel7 vdd vss sg13g2_buf_1
-xbg6 g6 gsel6 vdd vss sg13g2_buf_1
-xbg5 g5 gsel5 vdd vss sg13g2_buf_1
-xbg4 g4 gsel4 vdd vss sg13g2_buf_1
-xbg3 g3 gsel3 vdd vss sg13g2_buf_1
-xbg2 g2 gsel2 vdd vss sg13g2_buf_1
-xbg1 g1s gsel1 vdd vss sg13g2_buf_1
-xbg0 g0 gsel0 vdd vss sg13g2_buf_1
+xbgz gz gzero vdd vss sg13g2_buf_1
+xbg7 gc7 gcode7 vdd vss sg13g2_buf_1
+xbg6 gc6 gcode6 vdd vss sg13g2_buf_1
+xbg5 gc5 gcode5 vdd vss sg13g2_buf_1
+xbg4 gc4 gcode4 vdd vss sg13g2_buf_1
+xbg3 gc3 gcode3 vdd vss sg13g2_buf_1
+xbg2 gc2 gcode2 vdd vss sg13g2_buf_1
+xbg1 gc1 gcode1 vdd vss sg13g2_buf_1
+xbg0 gc0 gcode0 vdd vss sg13g2_buf_1
 xbce cen cmp_en vdd vss sg13g2_buf_1
 xbre ren ref_en vdd vss sg13g2_buf_1
 xbpe pen rep_en vdd vss sg13g2_buf_1
 xbck ck clk vdd vss sg13g2_buf_2
 xbcm cmp cmp_raw vdd vss sg13g2_buf_1
+xbte ten tone_en vdd vss sg13g2_buf_1
+xbd7 dr7 drive7 vdd vss sg13g2_buf_1
+xbd6 dr6 drive6 vdd vss sg13g2_buf_1
+xbd5 dr5 drive5 vdd vss sg13g2_buf_1
+xbd4 dr4 drive4 vdd vss sg13g2_buf_1
+xbd3 dr3 drive3 vdd vss sg13g2_buf_1
+xbd2 dr2 drive2 vdd vss sg13g2_buf_1
+xbd1 dr1 drive1 vdd vss sg13g2_buf_1
+xbde den det_en vdd vss sg13g2_buf_1
+xbaz azb az vdd vss sg13g2_buf_1
+xbge gcen gcmp_en vdd vss sg13g2_buf_1
+xbgc gcmp gcmp_raw vdd vss sg13g2_buf_1
 
 .ends coulna_analog

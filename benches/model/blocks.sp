@@ -59,17 +59,18 @@ xbias6 vdd6 0 ilna1_6 ilna2_6 icas6 model_bias
 cground6 d1_6 0 1m
 iinject6 0 out6 dc 0 ac 1
 
-* gain device on the ladder at each step, driven at tank 1
+* gain device on the gain dac at each step's typical code, driven at tank 1
+* model.sh puts each typical code of the controller in place of its $GCODE_BITS as hi and lo
 xsupply vddg 0 bench_supply level={vdd}
 xlevels hi lo model_levels
-xladder0 vddg 0 lo lo lo lo lo lo lo hi vctrl0 gain_ladder
-xladder1 vddg 0 lo lo lo lo lo lo hi lo vctrl1 gain_ladder
-xladder2 vddg 0 lo lo lo lo lo hi lo lo vctrl2 gain_ladder
-xladder3 vddg 0 lo lo lo lo hi lo lo lo vctrl3 gain_ladder
-xladder4 vddg 0 lo lo lo hi lo lo lo lo vctrl4 gain_ladder
-xladder5 vddg 0 lo lo hi lo lo lo lo lo vctrl5 gain_ladder
-xladder6 vddg 0 lo hi lo lo lo lo lo lo vctrl6 gain_ladder
-xladder7 vddg 0 hi lo lo lo lo lo lo lo vctrl7 gain_ladder
+xdac0 vddg 0 hi lo lo lo lo lo lo lo lo vctrl0 gain_dac
+xdac1 vddg 0 lo $GCODE_BITS1 vctrl1 gain_dac
+xdac2 vddg 0 lo $GCODE_BITS2 vctrl2 gain_dac
+xdac3 vddg 0 lo $GCODE_BITS3 vctrl3 gain_dac
+xdac4 vddg 0 lo $GCODE_BITS4 vctrl4 gain_dac
+xdac5 vddg 0 lo $GCODE_BITS5 vctrl5 gain_dac
+xdac6 vddg 0 lo $GCODE_BITS6 vctrl6 gain_dac
+xdac7 vddg 0 lo $GCODE_BITS7 vctrl7 gain_dac
 xgain0 dg0 vctrl0 0 gain_device
 xgain1 dg1 vctrl1 0 gain_device
 xgain2 dg2 vctrl2 0 gain_device

@@ -25,12 +25,24 @@ echo "ref_gain_max_db = $&gain0"
 echo "ref_gain_s0_db = $&gain0"
 destroy all
 
-* steps 1 to 7
+* steps 1 to 7 at the controller's typical codes, which model.sh puts in place of $GCODE
+set typical1 = $GCODE1
+set typical2 = $GCODE2
+set typical3 = $GCODE3
+set typical4 = $GCODE4
+set typical5 = $GCODE5
+set typical6 = $GCODE6
+set typical7 = $GCODE7
+alter vgzero dc = 0
 let step = 1
 while step le 7
-  let previous = step - 1
-  alter vgsel$&previous dc = 0
-  alter vgsel$&step dc = $vd
+  set typical = $typical{$&step}
+  let bit = 7
+  while bit ge 0
+    let level = $vd * (floor($typical / 2^bit) - 2 * floor($typical / 2^(bit + 1)))
+    alter vgcode{$&bit} dc = $&level
+    let bit = bit - 1
+  end
   op
   ac lin 1 2.44g 2.44g
   let gain = db(2 * v(rf_out))
