@@ -18,12 +18,20 @@ rport src rf_in 50
 xload out 0 mixer_load
 
 xdut vdd 0 rf_in out iref clk trim5 trim4 trim3 trim2 trim1 trim0
-+ gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0 cmp_en ref_en rep_en cmp coulna_analog
++ gzero gcode7 gcode6 gcode5 gcode4 gcode3 gcode2 gcode1 gcode0 cmp_en ref_en rep_en cmp coulna_analog
 
 .control
 set num_threads=1
-alter vgsel0 dc = 0
-alter vgsel7 dc = $vd
+* the minimum step is the gain code's last value, 255 with gzero low, the least gain the circuit can give
+alter vgzero dc = 0
+alter vgcode7 dc = $vd
+alter vgcode6 dc = $vd
+alter vgcode5 dc = $vd
+alter vgcode4 dc = $vd
+alter vgcode3 dc = $vd
+alter vgcode2 dc = $vd
+alter vgcode1 dc = $vd
+alter vgcode0 dc = $vd
 save v(out) v(src)
 tran 4p 130n 0 4p
 linearize v(out) v(src)

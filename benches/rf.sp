@@ -19,7 +19,7 @@ rport port rf_in 50 noisy=0
 xload rf_out 0 mixer_load
 
 xdut vdd 0 rf_in rf_out iref clk trim5 trim4 trim3 trim2 trim1 trim0
-+ gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0 cmp_en ref_en rep_en cmp coulna_analog
++ gzero gcode7 gcode6 gcode5 gcode4 gcode3 gcode2 gcode1 gcode0 cmp_en ref_en rep_en cmp coulna_analog
 
 .control
 set noaskquit
@@ -56,9 +56,16 @@ wrdata rf_nf_step0.txt nf_curve
 set nf0_value = "$&nf0"
 destroy all
 
-* step 7
-alter vgsel0 dc = 0
-alter vgsel7 dc = $vd
+* step 7 is the gain code's last value, 255 with gzero low, the least gain the circuit can give
+alter vgzero dc = 0
+alter vgcode7 dc = $vd
+alter vgcode6 dc = $vd
+alter vgcode5 dc = $vd
+alter vgcode4 dc = $vd
+alter vgcode3 dc = $vd
+alter vgcode2 dc = $vd
+alter vgcode1 dc = $vd
+alter vgcode0 dc = $vd
 op
 ac lin 301 2.3g 2.6g
 let gain7 = vdb(rf_out)[140] + 20 * log10(2)
@@ -69,8 +76,7 @@ set s11worst7_value = "$&s11worst7"
 destroy all
 
 * step 0 with the code found at the other end of the temperature range
-alter vgsel7 dc = 0
-alter vgsel0 dc = $vd
+alter vgzero dc = $vd
 alter vtrim5 dc = $cross_level5
 alter vtrim4 dc = $cross_level4
 alter vtrim3 dc = $cross_level3

@@ -14,22 +14,24 @@ rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
 
-vgsel7 gsel7_src 0 0
-vgsel6 gsel6_src 0 0
-vgsel5 gsel5_src 0 0
-vgsel4 gsel4_src 0 0
-vgsel3 gsel3_src 0 0
-vgsel2 gsel2_src 0 0
-vgsel1 gsel1_src 0 0
-vgsel0 gsel0_src 0 {vdd}
-rgsel7 gsel7_src gsel7 1k
-rgsel6 gsel6_src gsel6 1k
-rgsel5 gsel5_src gsel5 1k
-rgsel4 gsel4_src gsel4 1k
-rgsel3 gsel3_src gsel3 1k
-rgsel2 gsel2_src gsel2 1k
-rgsel1 gsel1_src gsel1 1k
-rgsel0 gsel0_src gsel0 1k
+vgzero gzero_src 0 {vdd}
+vgcode7 gcode7_src 0 0
+vgcode6 gcode6_src 0 0
+vgcode5 gcode5_src 0 0
+vgcode4 gcode4_src 0 0
+vgcode3 gcode3_src 0 0
+vgcode2 gcode2_src 0 0
+vgcode1 gcode1_src 0 0
+vgcode0 gcode0_src 0 0
+rgzero gzero_src gzero 1k
+rgcode7 gcode7_src gcode7 1k
+rgcode6 gcode6_src gcode6 1k
+rgcode5 gcode5_src gcode5 1k
+rgcode4 gcode4_src gcode4 1k
+rgcode3 gcode3_src gcode3 1k
+rgcode2 gcode2_src gcode2 1k
+rgcode1 gcode1_src gcode1 1k
+rgcode0 gcode0_src gcode0 1k
 
 * enables held as during the search, the clock low
 vref_en ref_en_src 0 {vdd}

@@ -16,7 +16,7 @@ cblock port2 rf_out 1n
 xload rf_out 0 mixer_load
 
 xdut vdd 0 rf_in rf_out iref clk trim5 trim4 trim3 trim2 trim1 trim0
-+ gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0 cmp_en ref_en rep_en cmp coulna_analog
++ gzero gcode7 gcode6 gcode5 gcode4 gcode3 gcode2 gcode1 gcode0 cmp_en ref_en rep_en cmp coulna_analog
 
 .control
 set noaskquit
@@ -24,6 +24,7 @@ set noaskquit
 * steps 0 and 7 with the code found at the corner, then with the code found at the other end
 * of the temperature range
 * cases 1 to 4: corner code at steps 0 and 7, other code at steps 7 and 0
+* step 7 is the gain code's last value, 255 with gzero low, the least gain the circuit can give
 set cases = ( 1 2 3 4 )
 set mu_values = ( )
 set worst_values = ( )
@@ -37,12 +38,18 @@ foreach case $cases
     alter vtrim0 dc = $cross_level0
   end
   if $case = 2
-    alter vgsel0 dc = 0
-    alter vgsel7 dc = $vd
+    alter vgzero dc = 0
+    alter vgcode7 dc = $vd
+    alter vgcode6 dc = $vd
+    alter vgcode5 dc = $vd
+    alter vgcode4 dc = $vd
+    alter vgcode3 dc = $vd
+    alter vgcode2 dc = $vd
+    alter vgcode1 dc = $vd
+    alter vgcode0 dc = $vd
   end
   if $case = 4
-    alter vgsel7 dc = 0
-    alter vgsel0 dc = $vd
+    alter vgzero dc = $vd
   end
   op
   sp dec 100 0.1g 20g

@@ -2,7 +2,7 @@
 
 .subckt coulna_analog vdd vss rf_in rf_out iref clk
 + trim5 trim4 trim3 trim2 trim1 trim0
-+ gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0
++ gzero gcode7 gcode6 gcode5 gcode4 gcode3 gcode2 gcode1 gcode0
 + cmp_en ref_en rep_en cmp
 
 * bias and trim
@@ -27,7 +27,7 @@ cw_rf_out rf_out vss 40f
 
 * gain control
 xgain d1 vctrl vss gain_device
-xladder vdd vss g7 g6 g5 g4 g3 g2 g1s g0 vctrl gain_ladder
+xdac vdd vss gz gc7 gc6 gc5 gc4 gc3 gc2 gc1 gc0 vctrl gain_dac
 
 * interface buffers
 xbt5 t5 trim5 vdd vss sg13g2_buf_1
@@ -36,14 +36,15 @@ xbt3 t3 trim3 vdd vss sg13g2_buf_1
 xbt2 t2 trim2 vdd vss sg13g2_buf_1
 xbt1 t1 trim1 vdd vss sg13g2_buf_1
 xbt0 t0 trim0 vdd vss sg13g2_buf_1
-xbg7 g7 gsel7 vdd vss sg13g2_buf_1
-xbg6 g6 gsel6 vdd vss sg13g2_buf_1
-xbg5 g5 gsel5 vdd vss sg13g2_buf_1
-xbg4 g4 gsel4 vdd vss sg13g2_buf_1
-xbg3 g3 gsel3 vdd vss sg13g2_buf_1
-xbg2 g2 gsel2 vdd vss sg13g2_buf_1
-xbg1 g1s gsel1 vdd vss sg13g2_buf_1
-xbg0 g0 gsel0 vdd vss sg13g2_buf_1
+xbgz gz gzero vdd vss sg13g2_buf_1
+xbg7 gc7 gcode7 vdd vss sg13g2_buf_1
+xbg6 gc6 gcode6 vdd vss sg13g2_buf_1
+xbg5 gc5 gcode5 vdd vss sg13g2_buf_1
+xbg4 gc4 gcode4 vdd vss sg13g2_buf_1
+xbg3 gc3 gcode3 vdd vss sg13g2_buf_1
+xbg2 gc2 gcode2 vdd vss sg13g2_buf_1
+xbg1 gc1 gcode1 vdd vss sg13g2_buf_1
+xbg0 gc0 gcode0 vdd vss sg13g2_buf_1
 xbce cen cmp_en vdd vss sg13g2_buf_1
 xbre ren ref_en vdd vss sg13g2_buf_1
 xbpe pen rep_en vdd vss sg13g2_buf_1
