@@ -215,3 +215,36 @@ Samples stopped at the first clock edges after reset
    First fix: the eight-source clock (and the reset released in eight 0.25 ns pieces) with chgtol 1e-15 C in the cal transient, keeping the default reltol and the 20 ns ceiling. The sign-off run of commit 7d5a086 (``.ci/run`` on a fresh clone) finished all 44 cal transients and ended in SIGNOFF PASS. At tt, the 10 samples and the nominal run kept every code and trim search code of the runs that finished before (commit 87dcc6a), moved the first-stage error by at most 0.0001 % and the power by at most 0.00002 mW, and sample 2, which stopped before, finished with code 23 (search code 24) and -1.96 %. The cal bench at the fast hot crossing ff_hot_high with 10 samples on the same commit stopped sample 9 at 8.017 us, 17 ns after a falling clock edge, while the comparator evaluated. Hand runs of that deck: trtol 1 instead of 7 stopped at the same time point, so the truncation error had not been shortening the step at all; a 5 ns ceiling finished (71 s of CPU), the trapezoidal method finished (58 s), reltol 1e-4 finished (112 s) and chgtol 1e-16 finished (89 s). The nodes of the comparator's output latch (0.5 to 2 um devices at 0.13 um) move a few fC, about the default chgtol, so only a chgtol well under that lets the truncation error see the latch regenerate; in an implicit step near the latch's own time constant Newton's matrix is nearly singular, which fits the iterates seen above.
 
    Fix: chgtol 1e-16 C with the eight-source clock. All 44 cal transients at the four corners and the 10 samples at ff_hot_high finished, with every code and cycle count equal to those of the sign-off run of commit 7d5a086 (and of the nine ff_hot_high samples that finished at 1e-15), the power within 0.00001 mW and the first-stage error within 0.00001 % (``signoff sim`` of the cal bench at the four corners and at ff_hot_high, working tree of the next commit). The 44 runs took 63.9 CPU minutes against 42.6 in the sign-off run at 1e-15.
+
+Gain-step calibration
+---------------------
+
+Tone leaking through disabled drivers
+   In the first tone_injector each unit's bottom plate was driven by one nand gate of the tone and its drive line. A disabled gate still coupled the tone from its input to its output through the gate-drain overlap, so the settings ran short of 2 dB a step by up to 0.69 dB at setting 7 at ss_hot and 0.59 dB at ss_cold (transient of the injector alone into 25 ohm, kit corners). Each unit now has a small nand and an inverter, so a disabled unit's output stage sees no tone at its input.
+
+Drivers of unequal delay
+   With two-finger drivers on the three largest units and one-finger drivers on the rest, the units' contributions at x differed in phase by 9 to 12 degrees at ss_cold, and the vector sum lost up to 0.25 dB at setting 1. Every driver is now one finger wide in proportion to its unit, which leaves a spread of about 6 degrees.
+
+Coupling switch driven out of its linear range
+   With x swinging 0.45 V at setting 0, the coupling switch (2/0.13, gate at vdd) compressed the largest settings and setting 1 read 0.2 dB short at ss_cold. A fixed 195 fF shunt holds x near 0.2 V, the coupling capacitor is 40 fF and the switch 4/0.13, and every setting lands within 0.03 dB at the four corners.
+
+Settling of the attenuator's output node
+   With a 50 kohm return and the fixed shunt, x took about 17 ns to settle after the drive lines changed, and 6 ns transients read the settling and not the ratio. The return is 10 kohm, which settles in about 3 ns and costs no measurable loss because the load on x never changes.
+
+Transmission gates in the gain dac
+   A string sitting on a diode put its taps at 0.35 to 0.62 V, where a 1 um transmission gate is 50 to 180 kohm at ss_cold. The string now starts near vss, is switched by NMOS trees only, and a PMOS follower lifts the selected level onto vctrl.
+
+Slow gain dac output
+   A current-fed 8-bit bypass chain, about 1 Mohm into about 0.3 pF of follower gate, settled in several hundred ns. The dac is now a segmented string at 4 uA with the fine chain's output under about 100 kohm. At ss_cold and code 200 the gain device's gate is within 0.05 mV of its level 450 ns after gzero releases it and 4.4 mV off at 300 ns, so phase B's decision at 500 ns has little time to spare.
+
+Undriven gates in the first dac netlist
+   The true-polarity tree switches of the first generated gain_dac were gated by an internal net that nothing drove, which gave 90 mV jumps at segment edges. They are gated from gcode directly, and tests/test_gain_dac_sheet.py counts the sheet's devices.
+
+Operating points solved twice in the steps search
+   An ``op`` before every single-frequency ``ac`` of the gain search doubled the steps bench's CPU time at tt (400 s against 250 s), because ``ac`` solves its own operating point. The search runs ``ac`` alone.
+
+Codes that do not hold over temperature
+   Codes found at one end of the temperature range and held at the other miss their steps by up to 1.72 dB (steps bench, ss_hot, commit f0d91f4). The peaking source's temperature exponent is lower at ss (0.62) than at ff (0.76), the opposite of what the gain device's drop needs, and the level that a code must follow has a zero-temperature-coefficient point near 0.60 V at ff and 0.64 V at ss. Over simple PMOS-follower and NMOS-diode references and a tuned string exponent a fit reached about 1.0 dB, subtracting a fifth of an NMOS threshold from the reference about 0.6 dB (both fits of the swept device curves, not built), and a search over the drop mix, the source sizes and the follower on the built cell 1.6 to 1.7 dB. The row stays unmet, listed in signoff/pending.
+
+Hold repair at the buffer limit
+   With the gain search the controller has 91 flip-flops, and hold repair at the fast corner stopped at its default limit of 20 % more cells (111 buffers) with -0.79 ns left. flow/repair_budget.tcl raises repair_timing's limit to 100 %, the die grows to 230 um at a placement density of 0.3, and the flow closes with the clock uncertainty kept at 1.0 ns for setup and hold.

@@ -1,13 +1,13 @@
 module coulna_ctrl #(
   parameter logic [5:0] TYPICAL_CODE = 6'd22,
   // gate code of each step, held until a gain search passes
-  parameter logic [7:0] TYPICAL_GCODE1 = 8'd32,
-  parameter logic [7:0] TYPICAL_GCODE2 = 8'd64,
-  parameter logic [7:0] TYPICAL_GCODE3 = 8'd96,
-  parameter logic [7:0] TYPICAL_GCODE4 = 8'd128,
-  parameter logic [7:0] TYPICAL_GCODE5 = 8'd160,
-  parameter logic [7:0] TYPICAL_GCODE6 = 8'd192,
-  parameter logic [7:0] TYPICAL_GCODE7 = 8'd224
+  parameter logic [7:0] TYPICAL_GCODE1 = 8'd34,
+  parameter logic [7:0] TYPICAL_GCODE2 = 8'd69,
+  parameter logic [7:0] TYPICAL_GCODE3 = 8'd94,
+  parameter logic [7:0] TYPICAL_GCODE4 = 8'd115,
+  parameter logic [7:0] TYPICAL_GCODE5 = 8'd135,
+  parameter logic [7:0] TYPICAL_GCODE6 = 8'd156,
+  parameter logic [7:0] TYPICAL_GCODE7 = 8'd177
 ) (
   input  logic       clk,
   input  logic       rst_n,

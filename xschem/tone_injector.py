@@ -18,6 +18,7 @@ UNITS_FF = [DRIVEN_FF[7]] + [DRIVEN_FF[j - 1] - DRIVEN_FF[j] for j in range(1, 8
 SIDES = [3.594, 3.650, 3.247, 2.888, 2.569, 2.284, 2.030, 1.803]
 FIXED_SIDE = 11.35
 COUPLING_SIDE = 5.1
+RAIL_SIDE = 163
 SWITCH_W = 4
 
 # nand width of each driver, in proportion to its unit so that every edge arrives together
@@ -38,8 +39,7 @@ class InjectorSheet(Sheet):
             "as=%.6gp ad=%.6gp ps=%.6gu pd=%.6gu\nformat=\"%s\"}"
             % (PR, kind, x, y, name, w, ng, kind, a_s, a_d, p_s, p_d, MOS_FORMAT))
         pins = {pin: (x + dx, y + dy) for pin, (dx, dy) in PINS[kind].items()}
-        if body is None:
-            self.label(*pins["b"], "vdd" if kind == "pmos" else "vss")
+        self.label(*pins["b"], body or ("rail" if kind == "pmos" else "vss"))
         return pins
 
     def cap(self, x, y, name, side, flip=False):
@@ -97,8 +97,16 @@ def tone_injector():
     s.text(-300, -520, "changes and each setting is the ratio of driven to total capacitance, 2 dB a drive line")
     s.text(-300, -495, "nand and inverter widths follow the unit, so the edges of all eight units arrive together")
 
-    # ports and rails
-    s.port("iopin", -300, -400, "vdd")
+    # ports, and the drivers' own rail, filtered from vdd
+    s.port("iopin", -300, -520, "vdd")
+    s.wire((-300, -520), (-240, -520), (-240, -490))
+    s.lines.append("C {%srsil.sym} -240 -460 0 0 {name=Rrail w=10e-6 l=70e-6 model=rsil body=vss spiceprefix=X b=0 m=1}" % PR)
+    s.wire((-240, -430), (-240, -400))
+    rail_top, rail_bottom = s.cap(-160, -370, "Crail", RAIL_SIDE)
+    s.wire(rail_bottom, (-160, 300))
+    s.label(-200, -400, "rail")
+    s.text(-140, -470, "about 50 ohm and 40 pF keep the drivers' 2.44 GHz current off vdd, which feeds")
+    s.text(-140, -445, "the tank coils, so rf_out carries no tone but the injected one")
     s.port("iopin", -300, 300, "vss")
     s.port("ipin", -300, -300, "tone")
     s.label(-300, -300, "tone")
@@ -117,7 +125,7 @@ def tone_injector():
         supply_taps += [x + 20, x + 100, x + 180]
         ground_taps += [x + 20, x + 180]
     x_end = 60 + 330 * 8
-    s.rail(-400, [-300] + supply_taps)
+    s.rail(-400, [-240, -200, -160] + supply_taps)
     s.rail(300, [-300] + ground_taps + [x_end + 100, x_end + 200])
 
     # x: fixed shunt and dc return
