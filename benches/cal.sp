@@ -35,7 +35,9 @@ save v(clk) v(rst_n) v(done) v(cal_ok) v(trim5) v(trim4) v(trim3) v(trim2) v(tri
 * started from them, and the run stopped (timestep too small). At 1e-15 one sample of the fast hot
 * crossing still stopped; at 1e-16 every run finished with the same codes.
 option reltol=1e-3 chgtol=1e-16
-tran 2n 20u 0 20n
+* 16 us leaves 4.5 us after done; the first stage read 15 to 16 us is 0.03 % below its value
+* over 17 to 20 us in a 20 us run at tt, and the shorter run saves a fifth of the CPU time
+tran 2n 16u 0 20n
 option reltol=1e-4
 
 * rising edges from reset release to done
@@ -44,8 +46,8 @@ meas tran t_release when v(rst_n)=half rise=1
 meas tran t_done when v(done)=half rise=1
 let done_cycles = 0
 let edge = 1
-* the clock's last edge before 20 us is its 19th
-while edge le 19
+* the clock's last edge before 16 us is its 15th
+while edge le 15
   meas tran t_edge when v(clk)=half rise=$&edge
   if t_edge gt t_release
     if t_edge lt t_done + 5n
@@ -58,24 +60,24 @@ echo "done_cycles = $&done_cycles"
 
 * first-stage current against 200 times the reference lent during the search
 meas tran iref_lent avg i(v.xmcu.xreference.vsense) from=6u to=8u
-meas tran ifirst avg i(l.xdut.xanalog.xls.l1) from=17u to=20u
+meas tran ifirst avg i(l.xdut.xanalog.xls.l1) from=15u to=16u
 let ifirst_err_pct = 100 * (abs(ifirst) / (200 * abs(iref_lent)) - 1)
 echo "ifirst_err_pct = $&ifirst_err_pct"
 
-meas tran isupply avg i(v.xsupply.vsource) from=17u to=20u
+meas tran isupply avg i(v.xsupply.vsource) from=15u to=16u
 let power_mw = -1e3 * isupply * $vd
 echo "power_mw = $&power_mw"
 
-meas tran b5 find v(trim5) at=19u
-meas tran b4 find v(trim4) at=19u
-meas tran b3 find v(trim3) at=19u
-meas tran b2 find v(trim2) at=19u
-meas tran b1 find v(trim1) at=19u
-meas tran b0 find v(trim0) at=19u
+meas tran b5 find v(trim5) at=15.5u
+meas tran b4 find v(trim4) at=15.5u
+meas tran b3 find v(trim3) at=15.5u
+meas tran b2 find v(trim2) at=15.5u
+meas tran b1 find v(trim1) at=15.5u
+meas tran b0 find v(trim0) at=15.5u
 let code = 32 * (b5 gt half) + 16 * (b4 gt half) + 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
 set transient_code = "$&code"
 echo "code = $&code"
-meas tran ok_level find v(cal_ok) at=19u
+meas tran ok_level find v(cal_ok) at=15.5u
 let cal_ok = ok_level gt half
 echo "cal_ok = $&cal_ok"
 

@@ -27,10 +27,16 @@ vgain2 gain2 0 {vdd}
 vgain1 gain1 0 0
 vgain0 gain0 0 {vdd}
 
-xctrl vdd 0 clk rst_n cmp gain2 gain1 gain0
+* no gain calibration asked for, the second comparator low
+vgcal gcal 0 0
+vgcmp gcmp 0 0
+
+xctrl vdd 0 clk rst_n cmp gcmp gcal gain2 gain1 gain0
 + trim5 trim4 trim3 trim2 trim1 trim0
-+ gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0
-+ done cal_ok cmp_en ref_en rep_en coulna_ctrl supply={vdd}
++ done cal_ok cmp_en ref_en rep_en
++ gzero gcode7 gcode6 gcode5 gcode4 gcode3 gcode2 gcode1 gcode0
++ tone_en drive7 drive6 drive5 drive4 drive3 drive2 drive1 det_en az gcmp_en gcal_done gcal_ok
++ coulna_ctrl supply={vdd}
 
 .control
 set num_threads=1
@@ -80,14 +86,17 @@ meas tran cmp_off find v(cmp_en) at=14u
 let enable_errors = (ref_on lt half) + (rep_on lt half) + (cmp_on lt half) + (ref_off gt half) + (rep_off gt half) + (cmp_off gt half)
 echo "enable_errors = $&enable_errors"
 
-let gsel_errors = 0
-foreach n 0 1 2 3 4 6 7
-  meas tran g find v(gsel$n) at=14u
-  let gsel_errors = gsel_errors + (g gt half)
+* step 5 holds its typical code, 135 (10000111), with gzero low and the gain calibration idle
+let gcode_errors = 0
+foreach n gcode7 gcode2 gcode1 gcode0 gcal_done
+  meas tran g find v($n) at=14u
+  let gcode_errors = gcode_errors + (g lt half)
 end
-meas tran g find v(gsel5) at=14u
-let gsel_errors = gsel_errors + (g lt half)
-echo "gsel_errors = $&gsel_errors"
+foreach n gcode6 gcode5 gcode4 gcode3 gzero tone_en det_en gcal_ok
+  meas tran g find v($n) at=14u
+  let gcode_errors = gcode_errors + (g gt half)
+end
+echo "gcode_errors = $&gcode_errors"
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 

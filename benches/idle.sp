@@ -28,15 +28,23 @@ xinjector vdd_injector 0 tone code_l code_l code_l code_l code_l code_l code_l c
 rport lg_in 0 50
 
 * second comparator disabled, clock low
+* its nor latch holds the last decision, which an operating point would leave at the metastable
+* point with both halves conducting, so the latch starts from a state and the currents come from
+* a transient
 xcomparator vdd_comparator 0 code_l code_l det_p det_n gcmp comparator
+.ic v(xcomparator.state)=0
 
 .control
 set num_threads=1
-op
-let dac_ua = -1e6 * i(v.xsupply_dac.vsource)
-let detector_ua = -1e6 * i(v.xsupply_detector.vsource)
-let injector_ua = -1e6 * i(v.xsupply_injector.vsource)
-let comparator_ua = -1e6 * i(v.xsupply_comparator.vsource)
+tran 2n 1u 0 20n
+meas tran dac_current avg i(v.xsupply_dac.vsource) from=0.5u to=1u
+meas tran detector_current avg i(v.xsupply_detector.vsource) from=0.5u to=1u
+meas tran injector_current avg i(v.xsupply_injector.vsource) from=0.5u to=1u
+meas tran comparator_current avg i(v.xsupply_comparator.vsource) from=0.5u to=1u
+let dac_ua = -1e6 * dac_current
+let detector_ua = -1e6 * detector_current
+let injector_ua = -1e6 * injector_current
+let comparator_ua = -1e6 * comparator_current
 let new_cells_ua = dac_ua + detector_ua + injector_ua + comparator_ua
 echo "dac_ua = $&dac_ua"
 echo "detector_ua = $&detector_ua"

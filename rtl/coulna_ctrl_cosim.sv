@@ -1,14 +1,19 @@
 // ngspice's vlnggen orders the ports of the top module its own way, so
 // the controller is reached through one input and one output vector.
+// cmp_en, ref_en and rep_en are each the inverse of done and share one bit, because
+// a 33-bit output vector read its top bit wrong in this ngspice (gcal_ok high with gcal low).
 module coulna_ctrl_cosim (
   input  logic [7:0]  in,
-  output logic [32:0] out
+  output logic [30:0] out
 );
 
   logic [5:0] trim;
   logic [7:0] gcode;
   logic [7:1] drive;
-  logic       done, cal_ok, cmp_en, ref_en, rep_en;
+  logic       done, cal_ok, cmp_en;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       ref_en, rep_en;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic       gzero, tone_en, det_en, az, gcmp_en, gcal_done, gcal_ok;
 
   coulna_ctrl ctrl (
@@ -36,6 +41,6 @@ module coulna_ctrl_cosim (
   );
 
   assign out = {gcal_ok, gcal_done, gcmp_en, az, det_en, tone_en, drive, gcode, gzero,
-                rep_en, ref_en, cmp_en, cal_ok, done, trim};
+                cmp_en, cal_ok, done, trim};
 
 endmodule

@@ -18,7 +18,7 @@ actrl [d_gcal d_gcmp d_gain2 d_gain1 d_gain0 d_cmp d_rst_n d_clk]
 + [d_gcal_ok d_gcal_done d_gcmp_en d_az d_det_en d_tone_en
 +  d_drive7 d_drive6 d_drive5 d_drive4 d_drive3 d_drive2 d_drive1
 +  d_gcode7 d_gcode6 d_gcode5 d_gcode4 d_gcode3 d_gcode2 d_gcode1 d_gcode0 d_gzero
-+  d_rep_en d_ref_en d_cmp_en d_cal_ok d_done
++  d_cmp_en d_cal_ok d_done
 +  d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] ctrl_logic
 .model ctrl_logic d_cosim simulation="$ROOT/build/cosim/coulna_ctrl_cosim.so"
 
@@ -42,8 +42,8 @@ atrim3 [d_trim3] [%vd(trim3 vss)] ctrl_trim3
 atrim2 [d_trim2] [%vd(trim2 vss)] ctrl_trim2
 atrim1 [d_trim1] [%vd(trim1 vss)] ctrl_trim1
 atrim0 [d_trim0] [%vd(trim0 vss)] ctrl_trim0
-aref_en [d_ref_en] [%vd(ref_en vss)] ctrl_ref_en
-arep_en [d_rep_en] [%vd(rep_en vss)] ctrl_rep_en
+aref_en [d_cmp_en] [%vd(ref_en vss)] ctrl_ref_en
+arep_en [d_cmp_en] [%vd(rep_en vss)] ctrl_rep_en
 .model ctrl_output dac_bridge out_low=0 out_high={supply}
 .model ctrl_trim5 dac_bridge out_low=0 out_high={supply}
 .model ctrl_trim4 dac_bridge out_low=0 out_high={supply}
