@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias_core trim_mirror comparator lna_core gain_device gain_ladder gain_dac tone_injector power_detector
+CELLS := bias_core trim_mirror comparator lna_core gain_device gain_dac tone_injector power_detector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists test unit clean crossings demo model-parameters

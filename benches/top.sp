@@ -35,7 +35,10 @@ save v(rf_out) v(rf_src) v(done) v(cal_ok) v(trim5) v(trim4) v(trim3) v(trim2) v
 let window = 40 / 2.44e9
 let grid = window / 4000
 let keep_from = 13.03e-6 - window + grid
-tran $&grid 13.03u $&keep_from 2n
+* the cal bench's numerics, a 20 ns ceiling and chgtol under the comparator latch's charge, up to
+* the tone; from 13 us the breakpoints above hold the step at 10 ps
+option reltol=1e-3 chgtol=1e-16
+tran $&grid 13.03u $&keep_from 20n
 let done_level = v(done)[length(v(done)) - 1]
 let top_done = done_level gt $vd / 2
 echo "top_done = $&top_done"

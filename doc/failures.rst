@@ -248,3 +248,18 @@ Codes that do not hold over temperature
 
 Hold repair at the buffer limit
    With the gain search the controller has 91 flip-flops, and hold repair at the fast corner stopped at its default limit of 20 % more cells (111 buffers) with -0.79 ns left. flow/repair_budget.tcl raises repair_timing's limit to 100 %, the die grows to 230 um at a placement density of 0.3, and the flow closes with the clock uncertainty kept at 1.0 ns for setup and hold.
+
+No operating point with the detector off
+   With power_detector disabled, its preamplifier's input, output and coupling nodes were held only by capacitors and off switches, and at ss_cold the rf bench's first operating point failed through gmin and source stepping (signoff sim rf at ss_cold). Ten minimum NMOS keepers tie those nodes to vss while en is low.
+
+A metastable latch in the idle current
+   The first idle bench took the second comparator's current from an operating point, which put its NOR latch at the metastable point with both halves conducting, 47 uA at tt. The bench now starts the latch from a state and reads the currents from a 1 us transient: 0.7 nA.
+
+Top bit of the cosim vector
+   With the gain search the controller's output vector grew to 33 bits, and in the ctrl bench gcal_ok read high with gcal low while every lower bit was right. cmp_en, ref_en and rep_en are each the inverse of done, so they share one bit of a 31-bit vector.
+
+Tone through the supply
+   Driven from vdd directly, the tone drivers' 1.3 mA of 2.44 GHz current reached rf_out through the bench supply and the tank coils, and the atten bench read 16.2 dB at setting 7 against 14 dB at tt. With the drivers on their own rail behind about 50 ohm and 40 pF it reads 13.40 dB at tt and 12.98 dB at ss_cold, because stage 2's gain moves over the 14 dB of level that the bench sweeps at step 0 and some tone still reaches vdd. The injector alone into 25 ohm is within 0.03 dB, and on a separate ideal supply the same bench reads 14.01 dB at lg_in. The row stays unmet, listed in signoff/pending.
+
+Whole-circuit transients slowed by the new cells
+   With gain_dac, tone_injector, power_detector and the second comparator in coulna_analog, one cal run at tt took about 210 s of CPU against 83 s before (about 60 s each for the dac and for the other three cells, hand runs with each removed). The cal transient now ends at 16 us and reads the first stage over 15 to 16 us, 0.03 % from its value over 17 to 20 us at tt with the same code, for 144 s a run. The top bench's transient takes the cal bench's 20 ns ceiling and chgtol up to the tone, 347 s against 415 s at tt with the same gain.

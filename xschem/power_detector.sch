@@ -517,3 +517,75 @@ N 1760 -485 1760 -470 {}
 C {lab_wire.sym} 1680 -485 0 0 {name=l112 sig_type=std_logic lab=vref}
 N 1760 -410 1760 -390 {}
 C {lab_pin.sym} 1760 -390 3 0 {name=l113 sig_type=std_logic lab=vss}
+T {keepers, every floating node to vss while en is low, so the cell has an operating point when off} 1500 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 500 0 0 {name=Mkeep_in1p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1580 500 1580 530 {}
+N 1580 530 1580 560 {}
+C {lab_pin.sym} 1580 470 3 0 {name=lk0d sig_type=std_logic lab=in1p}
+C {lab_pin.sym} 1540 500 0 0 {name=lk0g sig_type=std_logic lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 500 0 0 {name=Mkeep_in1n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1700 500 1700 530 {}
+N 1700 530 1700 560 {}
+C {lab_pin.sym} 1700 470 3 0 {name=lk1d sig_type=std_logic lab=in1n}
+C {lab_pin.sym} 1660 500 0 0 {name=lk1g sig_type=std_logic lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=Mkeep_out1p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1820 500 1820 530 {}
+N 1820 530 1820 560 {}
+C {lab_pin.sym} 1820 470 3 0 {name=lk2d sig_type=std_logic lab=out1p}
+C {lab_pin.sym} 1780 500 0 0 {name=lk2g sig_type=std_logic lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 500 0 0 {name=Mkeep_out1n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1940 500 1940 530 {}
+N 1940 530 1940 560 {}
+C {lab_pin.sym} 1940 470 3 0 {name=lk3d sig_type=std_logic lab=out1n}
+C {lab_pin.sym} 1900 500 0 0 {name=lk3g sig_type=std_logic lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 500 0 0 {name=Mkeep_in2p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2060 500 2060 530 {}
+N 2060 530 2060 560 {}
+C {lab_pin.sym} 2060 470 3 0 {name=lk4d sig_type=std_logic lab=in2p}
+C {lab_pin.sym} 2020 500 0 0 {name=lk4g sig_type=std_logic lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 500 0 0 {name=Mkeep_in2n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2180 500 2180 530 {}
+N 2180 530 2180 560 {}
+C {lab_pin.sym} 2180 470 3 0 {name=lk5d sig_type=std_logic lab=in2n}
+C {lab_pin.sym} 2140 500 0 0 {name=lk5g sig_type=std_logic lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 500 0 0 {name=Mkeep_out2p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2300 500 2300 530 {}
+N 2300 530 2300 560 {}
+C {lab_pin.sym} 2300 470 3 0 {name=lk6d sig_type=std_logic lab=out2p}
+C {lab_pin.sym} 2260 500 0 0 {name=lk6g sig_type=std_logic lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=Mkeep_out2n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2420 500 2420 530 {}
+N 2420 530 2420 560 {}
+C {lab_pin.sym} 2420 470 3 0 {name=lk7d sig_type=std_logic lab=out2n}
+C {lab_pin.sym} 2380 500 0 0 {name=lk7g sig_type=std_logic lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 500 0 0 {name=Mkeep_outp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2540 500 2540 530 {}
+N 2540 530 2540 560 {}
+C {lab_pin.sym} 2540 470 3 0 {name=lk8d sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2500 500 0 0 {name=lk8g sig_type=std_logic lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 500 0 0 {name=Mkeep_outn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2660 500 2660 530 {}
+N 2660 530 2660 560 {}
+C {lab_pin.sym} 2660 470 3 0 {name=lk9d sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2620 500 0 0 {name=lk9g sig_type=std_logic lab=en_b}
+N 1580 560 2780 560 {}

@@ -26,32 +26,27 @@ echo "ref_gain_s0_db = $&gain0"
 destroy all
 
 * steps 1 to 7 at the controller's typical codes, which model.sh puts in place of $GCODE
-set typical1 = $GCODE1
-set typical2 = $GCODE2
-set typical3 = $GCODE3
-set typical4 = $GCODE4
-set typical5 = $GCODE5
-set typical6 = $GCODE6
-set typical7 = $GCODE7
+set typicals = ( $GCODE1 $GCODE2 $GCODE3 $GCODE4 $GCODE5 $GCODE6 $GCODE7 )
 alter vgzero dc = 0
-let step = 1
-while step le 7
-  set typical = $typical{$&step}
-  let bit = 7
-  while bit ge 0
-    let level = $vd * (floor($typical / 2^bit) - 2 * floor($typical / 2^(bit + 1)))
-    alter vgcode{$&bit} dc = $&level
-    let bit = bit - 1
+set step = 1
+while $step le 7
+  set typical = $typicals[$step]
+  set bit = 7
+  while $bit ge 0
+    let level = $vd * (floor($typical / 2^$bit) - 2 * floor($typical / 2^($bit + 1)))
+    alter vgcode$bit dc = $&level
+    let next_bit = $bit - 1
+    set bit = "$&next_bit"
   end
-  op
   ac lin 1 2.44g 2.44g
   let gain = db(2 * v(rf_out))
-  echo "ref_gain_s{$&step}_db = $&gain"
-  if step = 7
+  echo "ref_gain_s{$step}_db = $&gain"
+  if $step = 7
     echo "ref_gain_min_db = $&gain"
   end
   destroy all
-  let step = step + 1
+  let next_step = $step + 1
+  set step = "$&next_step"
 end
 quit 0
 .endc
