@@ -56,6 +56,9 @@ xload_high_p load_high gcmp_high vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.
 .save v(vdd) v(rf_low) v(rf_high) v(xdet_low.vdet) v(xdet_high.vdet) i(vsense_low)
 .save v(outp_low) v(outn_low) v(outp_high) v(outn_high) v(gcmp_low) v(gcmp_high)
 
+* klu as the linear solver: at tt it gave the same decisions, slopes and preamplifier outputs as
+* sparse 1.3 in 9 % less CPU time
+.option klu
 .option method=gear reltol=1e-4
 
 .control

@@ -1,7 +1,7 @@
 Coulna datasheet
 ================
 
-Coulna is a 2.44 GHz variable-gain low-noise amplifier in IHP SG13G2 for a 1.08 to 1.32 V supply and -40 to 85 C. It drives the gates of a passive mixer's switch pair. At power-up it trims its first-stage current against the microcontroller's 10 µA reference and then releases the reference. Eight gain steps load the first-stage tank through a DC block, so the input match and every bias point stay where they are.
+Coulna is a 2.44 GHz variable-gain low-noise amplifier in IHP SG13G2 for a 1.08 to 1.32 V supply and -40 to 85 C. It drives the gates of a passive mixer's switch pair. At power-up it trims its first-stage current against the microcontroller's 10 µA reference and then releases the reference. Eight gain steps load the first-stage tank through a DC block, so the input match and every bias point stay where they are. When asked, the same start-up sequence then calibrates each gain step against a tone from the microcontroller's synthesizer, so that step k sits 2k dB below step 0.
 
 Every figure below is simulated in ngspice 45 with the kit's models. lna_core, trim_mirror and gain_device are simulated from their extracted layouts, and the other cells from their schematics with junction areas. The figures of the real-number model are marked as such.
 
@@ -44,6 +44,18 @@ Ports
    * - trim[5:0]
      - output
      - the held code, for readback
+   * - tone
+     - input
+     - 2.44 GHz CMOS tone from the microcontroller's synthesizer, running from before rst_n rises until gcal_done when gcal is high
+   * - gcal
+     - input
+     - high at the release of rst_n to ask for the gain calibration; a rising edge while done is high runs the gain calibration alone, without iref
+   * - gcal_done
+     - output
+     - high once the seven gain codes are held; with gcal low it rises with done
+   * - gcal_ok
+     - output
+     - high with gcal_done when both tone checks passed and no search ended at code 0 or 255; otherwise every step holds its typical code
 
 Operation
 ---------
@@ -54,7 +66,7 @@ The trim sets B + code units of the bias_core current in three copies, with B = 
 
 rst_n must stay low for at least 1.2 us after the supply has reached its level, which gives bias_core and the 380 pF of unit gates on pbias time to settle. The benches ramp the supply in 1 us and release rst_n 1.2 us later.
 
-The gain step drives one of eight taps of the gain ladder onto the gate of the gain device, which shunts tank 1 through a cap_cmim DC block.
+The gain step sets the gate of the gain device, which shunts tank 1 through a cap_cmim DC block, from gain_dac. Step 0 ties the gate to vss, and steps 1 to 7 take an 8-bit code each: the calibrated code when the last gain calibration passed, and otherwise the controller's typical code.
 
 Amplifier
 ---------
@@ -92,6 +104,10 @@ Stage 1 is M1 (eight instances of 17.5/0.35 um in 7 fingers) with Lg (6.2 nH) an
      - 3.8
 
 Before this design tank 1 was a 4 nH coil damped by a 444 ohm rppd and stage 2 ran at 2 mA. The damping resistor then gave 16 % of the added noise and Ld1 11 %, and NF was 3.02 dB at tt and 4.22 dB at ss_hot (sign-off run of commit ea64a4d).
+
+The noise figure at step 0 over the band at tt and ss_hot is plotted below from ``make plots`` on commit 42e79bf, the earlier design with tank 1 damped (3.02 dB at tt then, 2.12 dB now).
+
+.. image:: noise_figure.png
 
 Performance
 -----------
@@ -204,72 +220,55 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.
      - 39.78
      - 33.08
 
-At tt the supply power after calibration is 6.62 mW against the specification's 10 mW and the project's 7.0 mW. IIP3 at step 7 is -12.16 dBm, which misses the specification's stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. It was +1.06 dBm before tank 1 lost its damping resistor, because d1 now carries about 11 dB more signal at step 7 while the gain device sits in moderate inversion at tap 7. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 17 to 20 us after power-up, against the reference current measured while it was lent.
+At tt the supply power after calibration is 6.62 mW against the specification's 10 mW and the project's 7.0 mW. IIP3 at minimum gain (gain_dac at its last code, 255) is -14.85 dBm, which misses the specification's stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. It was +1.06 dBm before tank 1 lost its damping resistor and -12.16 dBm at the last tap of the gain ladder that gain_dac replaced, because d1 carries about 11 dB more signal at minimum gain while the gain device sits in moderate inversion. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 15 to 16 us after power-up, against the reference current measured while it was lent.
 
 The coils are lumped models with Q = 10 at 2.44 GHz and 27 C. Their series resistance carries the TopMetal2 sheet-resistance coefficient of 3800 ppm/K from the kit's process specification (rev. 1.2, section 2.13), so gain and NF are lower at the hot corners and higher at the cold ones than with a resistance that holds its value.
 
 Gain steps
 ----------
 
-The gain step drives one tap of the gain ladder onto the gate of the gain device. Step 0 holds the gate at vss and steps 1 to 7 take seven taps of the string, so step 7 no longer connects the gate to vdd. The ladder string is fed by a PMOS peaking current source whose drop resistor is mostly rsil, so its current barely follows the supply and rises with temperature, which is what the device's on-resistance needs for even steps. S11 stays at or below -13.7 dB at every step and corner, because the gain device loads tank 1 and not the input. The table gives the steps bench's gain (dB) at 2.44 GHz at each step on the extracted core, from the sign-off run of commit a61f28e. The plots below are from ``make plots`` on the tree of commit 42e79bf and show the earlier design (tank 1 damped, six taps). They have not been drawn again for this design.
+gain_dac drives the gate of the gain device from an 8-bit code. Sixteen equal rppd segments of 3.43 kohm above a 3 kohm bottom resistor carry about 4 uA from a copy of a PMOS peaking current source, with taps from 10 to 300 mV. Two 4-level NMOS trees pick taps c and c + 1 of the coarse code gcode[7:4], a 4-bit fine chain of 30 kohm units in two complementary binary halves divides that segment, and a PMOS follower (172/0.48, its well on vctrl) lifts the selected level onto vctrl. Every code step is monotonic and the 2 to 14 dB targets lie between about 0.27 and 0.54 V, where a code moves the gain by at most 0.11 dB. gzero ties vctrl to vss through a 1/0.13 pull-down for step 0. The cell has 89 MOS and 51 resistors and draws 15 to 23 uA at the four corners. xschem/gain_dac.py types out its sheet.
+
+The steps bench repeats the controller's search in operating points and single-frequency AC on the whole analog circuit. For each step k an 8-bit search keeps a bit while the gain from the rf port at 2.44 GHz is still above step 0's less 2k dB, and the step is then measured at its code. The search stands in for the tone, the attenuator and the detector, which have benches of their own below. The table gives the gain (dB) at each calibrated step on the extracted core, and the code found, from the sign-off run named under Gain-step calibration.
+
+GAIN_STEP_TABLE
+
+Gain-step calibration
+---------------------
+
+With gcal high at the release of rst_n, coulna calibrates its seven gain steps after the bias search. tone_injector couples the tone onto lg_in, the amplifier's input node beside the signal path, through a capacitive attenuator of eight settings 2 dB apart. power_detector senses rf_out through a 3.6 um cap_cmim and feeds a second instance of the comparator through a two-stage preamplifier that is zeroed in phase A, with output offset storage, so that its outputs sit at a common reference at the end of the zero phase. gain_dac sets each step's code.
+
+Each decision of a search takes two clock periods. In phase A the amplifier is at step 0 and the tone arrives at setting 7 (14 dB), and az zeroes the preamplifier for the first half of the period. In phase B the amplifier is at step k with the trial code and the tone arrives at setting 7 - k. The comparator fires in the middle of phase B, 500 ns after the change, and gcmp is high when rf_out was larger in phase B, so the bit is kept and the gain falls further at the next trial. At balance rf_out carries the same amplitude in both phases and at every step, so the detector's law and gain drop out and the step is set by the ratio of two attenuator settings.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - tt
-     - 33.28
-     - 31.19
-     - 28.93
-     - 26.55
-     - 24.03
-     - 21.52
-     - 19.01
-     - 16.40
-   * - ss_hot
-     - 31.58
-     - 29.29
-     - 27.13
-     - 24.92
-     - 22.55
-     - 20.15
-     - 17.71
-     - 15.10
-   * - ss_cold
-     - 39.63
-     - 36.39
-     - 32.77
-     - 29.46
-     - 26.37
-     - 23.60
-     - 21.02
-     - 18.45
-   * - ff_cold
-     - 33.08
-     - 31.58
-     - 29.33
-     - 26.80
-     - 24.15
-     - 21.62
-     - 19.19
-     - 16.74
+   * - Periods after done (gcal high at reset release)
+     - Phase
+     - What is decided
+   * - 1 to 2
+     - settling, tone off, step 0
+     - nothing; the detector and the first stage settle
+   * - 3 to 10
+     - tone check, 4 decisions
+     - tone off against the tone at setting 7 on step 3's typical code (about 6 dB below balance), in both orders; each must give the expected sign
+   * - 11 to 122
+     - seven searches of 8 bits, MSB first
+     - phase B at step k with the trial code and setting 7 - k against phase A at step 0 with setting 7
+   * - 123 to 130
+     - check with the tone off, 4 decisions
+     - the same as the tone check, with step 7 at its found code, so an on-channel signal fails it
+   * - 130
+     - gcal_done
+     - gcal_ok high and the found codes held when every check decision was right and no code ended at 0 or 255; otherwise the typical codes
 
-.. image:: gain_steps.png
+gcal_done rises at the 140th rising edge after the release of rst_n. A rising gcal while done is high runs the same sequence alone, without iref, and leaves the trim, done and the reference enables as they are. A change of gain[2:0] during a search does not disturb it, and gcode follows gain again after gcal_done. The logic bench checks the normal run, gcal low, a missing tone (gcmp stuck low and high), a late tone, random comparator decisions with five fixed seeds, a search that ends at code 255, reset in mid-search, a gain change during the search, a re-run and an on-channel signal, each against the expected codes, gcal_done and gcal_ok.
 
-.. image:: s11_steps.png
+tone_injector keeps each of its eight unit capacitors on the attenuator's output node x and drives the unit's bottom plate either with the tone or from vss, so the load on x never changes and each setting is the ratio of driven to total capacitance: 100 fF driven at setting 0 and 19.95 fF at setting 7. Seven drive lines from coulna_ctrl, a thermometer of the setting, take units off the tone. Each unit's driver is a nand and an inverter sized with its unit, so the edges of all units arrive together, and the drivers run from their own rail behind about 50 ohm and 40 pF. A 195 fF fixed shunt holds x near 0.2 V, and a 40 fF capacitor couples x to lg_in through a 4/0.13 switch, which opens with the tone off. xschem/tone_injector.py types out its sheet.
 
-The noise figure at step 0 over the band at tt and ss_hot, from the same ``make plots`` run and therefore of the earlier design (3.02 dB at tt then, 2.11 dB now):
+GAIN_CAL_TABLE
 
-.. image:: noise_figure.png
-
+The step error of the table is the search's own, from the rf port. The attenuator, the detector and the injection path add to it in use: the detector bench decides a step of 0.1 dB up and down correctly at 25 and 65 mV at rf_out at every corner, but the atten bench shows the settings up to 0.12 dB short of 2 dB a step into the amplifier in AC (ss_hot), up to 0.77 dB short from the drivers in transient, where the drivers' rail sags by an amount that follows the setting, and the tone through vdd at -34 dB of balance at ff_cold against the project's -39 dB, so the calibrated steps would be wrong by about that much in use (rows attenuator_error, attenuator_drive_error and tone_supply_leak, listed in signoff/pending; doc/failures.rst, "Drivers' rail sag"). Codes found at one end of the temperature range miss their steps at the other by about 1 to 1.7 dB, against the project's 0.5 dB (listed in signoff/pending). The step error at 2.40 and 2.48 GHz, the calibrated steps at the crossings and the largest on-channel signal that the calibration tolerates have not been simulated, and a whole-circuit transient of step 1's search with the tone (``make gain-search``) has not been run to its end: with the tone on, its step falls to about 2.3 ps, some 18 hours of CPU for the search. Every figure of this section is from transistors: the extracted lna_core, trim_mirror and gain_device and the schematics of the other cells, which are not drawn yet. The real-number model does not cover the gain calibration.
 
 Real-number model
 -----------------
@@ -449,6 +448,8 @@ The least mu over the same cases is 1.0140 (ss_cold).
 
 Corners between the specification's
 -----------------------------------
+
+The crossings below were run before gain_dac, tone_injector and power_detector joined the design, and have not been run again on it.
 
 ``make crossings`` runs the shortest bench of each analog block (start, trim, cmp, rf, steps and stab) at five corners that lie between the specification's: ff_hot_low (fast transistors and passives, 1.08 V, 85 C), ss_bcs_hot (slow transistors with fast passives, 1.08 V, 85 C), ff_wcs_cold (fast transistors with slow passives, 1.32 V, -40 C), ff_hot_high (fast transistors and passives, 1.32 V, 85 C) and ss_hot_high (slow transistors and passives, 1.32 V, 85 C). It also runs the cal bench with 10 mismatch samples at ff_hot_high, where the search trips lowest in the code range, against two rows of its own: the first-stage current within 5 % and every code at least 4 from either end. The slow and cold crossing is the specification's own ss_cold corner. The figures below are from ``make crossings`` outside CI on the tree of commit a61f28e, with lna_core, trim_mirror and gain_device simulated from their merged extraction. Every figure meets the specification's limits and the project's step rows; the gain range at ff_hot_high misses the project's own 15 dB aim, which is held at the specification's corners only.
 

@@ -240,3 +240,43 @@ A review of the landing in which every row of the specification was met on the d
      - blocks first_stage_current, cal_code_agreement, cal_code_headroom and cal_cycles
      - The microcontroller's clock is eight sources in series, one 2 ns ramp with a breakpoint every 0.25 ns, and the cal transient runs with chgtol 1e-16 C, well under the few fC that the comparator's output latch moves, keeping the default reltol and the 20 ns ceiling. chgtol 1e-15 still stopped one sample at the fast hot crossing. The codes of the runs that finished before are unchanged and the first-stage error moved by at most 0.0001 %.
      - Rows first_stage_current, cal_code_agreement, cal_code_headroom and cal_cycles, which give no value for a run that stops, and the crossing rows first_stage_current_fast_hot and cal_code_headroom_fast_hot of ``make crossings``.
+
+Findings on the gain-step calibration
+-------------------------------------
+
+The plan of the gain-step calibration was reviewed before design work in the same way, by reading and hand calculation with small checks on gain_ladder, lna_core and gain_device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 31
+     - With phase B at the full tone and phase A 2k dB down, rf_out at balance fell 2 dB a step, 12 dB lower at step 7 than at step 1, and with the 6.6 dB spread of step-0 gain over corners the detector would work from 7 mV (0.27 mV/dB) to 513 mV, where the gain device conducts 46 % less than in small signal.
+     - blocks the step error
+     - Phase A holds setting 7 (14 dB) for every step and phase B takes setting 7 - k, so every balance is at one amplitude. The atten bench prints it (balance_mv).
+     - The logic bench's check of the drive lines in each phase, the detector bench at 25 and 65 mV at rf_out at every corner, and row step_error.
+   * - 32
+     - 64 uniform taps could not reach 0.15 dB a code, and their span missed steps 1 and 7 at three corners and at a crossing.
+     - blocks
+     - gain_dac has 256 codes of 0.7 to 1 mV over 10 to 300 mV of tap voltage, which the device's measured drop needs (all targets lie between about 0.27 and 0.54 V), with at most 0.11 dB a code near a target.
+     - Rows step_error and gain_code_headroom (every code at least 2 from either end) at every corner, and the codes printed by the steps bench.
+   * - 33
+     - The comparator's offset alone (sigma 1.2 mV) was 0.9 to 1.1 dB at 3 sigma behind a follower detector, and a common-source detector put vdet near 0.9 V, where the PMOS pair cannot decide at ss_cold.
+     - blocks
+     - power_detector has a common-source rf stage and a second detector stage into an rc load, then C_az and two auto-zeroed stages with output offset storage to a reference at a quarter of vdd, in front of the second comparator. The detector changes by 9 to 40 mV/dB at 25 to 65 mV.
+     - Row detector_decisions (a step of 0.1 dB up and down at both amplitudes) at every corner, without mismatch samples in CI.
+   * - 34
+     - Codes held from start-up drift with temperature, about -17 mdB/K at step 7, so codes found at -40 C give -1.0 to -2.1 dB at 85 C, and the step-7 drop moves by 0.4 dB across the band.
+     - risks the step error in use
+     - The gain dac's string current comes from the peaking source, and a rising gcal while done is high re-runs the gain calibration alone. The best built cell still misses by up to 1.72 dB.
+     - Row step_error_cross_temperature, unmet and in signoff/pending with the attempts in doc/failures.rst; the logic bench's re-run case. The band edges are not simulated (signoff/pending).
+   * - 35
+     - Without a tone each decision is the sign of offset and noise, so most parts keep random codes with gcal_ok high, and only codes 0 and 63 were caught.
+     - risks
+     - A tone check of four decisions before the searches and a check with the tone off after them, each in both orders with about 6 dB of margin; on any failure the typical codes and gcal_ok low.
+     - The logic bench's cases of a missing tone (gcmp stuck low and high), a late tone, random decisions with five fixed seeds and an on-channel signal, each ending with gcal_ok low and the typical codes.

@@ -259,7 +259,28 @@ Top bit of the cosim vector
    With the gain search the controller's output vector grew to 33 bits, and in the ctrl bench gcal_ok read high with gcal low while every lower bit was right. cmp_en, ref_en and rep_en are each the inverse of done, so they share one bit of a 31-bit vector.
 
 Tone through the supply
-   Driven from vdd directly, the tone drivers' 1.3 mA of 2.44 GHz current reached rf_out through the bench supply and the tank coils, and the atten bench read 16.2 dB at setting 7 against 14 dB at tt. With the drivers on their own rail behind about 50 ohm and 40 pF it reads 13.40 dB at tt and 12.98 dB at ss_cold, because stage 2's gain moves over the 14 dB of level that the bench sweeps at step 0 and some tone still reaches vdd. The injector alone into 25 ohm is within 0.03 dB, and on a separate ideal supply the same bench reads 14.01 dB at lg_in. The row stays unmet, listed in signoff/pending.
+   Driven from vdd directly, the tone drivers' 1.3 mA of 2.44 GHz current reached rf_out through the bench supply and the tank coils, and the first atten bench read 16.2 dB at setting 7 against 14 dB at tt. The drivers now run from their own rail behind about 50 ohm and 40 pF. With the injector into a 25 ohm dummy, so that the tone reaches the amplifier only through vdd, rf_out carries -40.1 dB (tt), -44.3 dB (ss_hot), -42.4 dB (ss_cold) and -34.0 dB (ff_cold) of the tone at balance, against the -39 dB at which a step moves by 0.1 dB (atten bench). The miss at ff_cold stays listed in signoff/pending.
+
+A bench that read stage 2's compression
+   The first atten bench swept the eight settings in transient at step 0, so setting 0 put the tone 14 dB above balance into the amplifier, and stage 2's compression read as attenuator error (-0.32 to -1.02 dB). The calibration never drives step 0 with more than setting 7. The bench now takes the settings in AC into the amplifier at step 0 (row attenuator_error), and the drivers in transient into a 25 ohm dummy (row attenuator_drive_error), where nothing compresses.
+
+Drivers' rail sag
+   Into the dummy, the settings fall short of 2 dB a step by up to 0.44 dB (tt), 0.77 dB (ss_hot), 0.54 dB (ss_cold) and 0.28 dB (ff_cold) at setting 7 (atten bench). The drivers' average current grows with the number of units that they drive, and the 50 ohm of the rail filter turns it into a sag that differs between settings. With the rail resistor made about 0.7 ohm on a copy of the ss_hot deck the error falls to 0.05 dB and the tone through vdd rises to -20.8 dB; with the tone source at 0 ohm instead of 50 it stays at 0.72 dB. A resistor cannot give both, and a pre-distortion of the units would leave about ±0.25 dB over the corners. The fix is a rail whose DC does not follow the setting: a shunt regulator on the rail behind the same filter, or a dummy load that each disabled unit's driver toggles, so that the drivers' current is the same at every setting. Neither is built; the row stays unmet, listed in signoff/pending.
 
 Whole-circuit transients slowed by the new cells
    With gain_dac, tone_injector, power_detector and the second comparator in coulna_analog, one cal run at tt took about 210 s of CPU against 83 s before (about 60 s each for the dac and for the other three cells, hand runs with each removed). The cal transient now ends at 16 us and reads the first stage over 15 to 16 us, 0.03 % from its value over 17 to 20 us at tt with the same code, for 144 s a run. The top bench's transient takes the cal bench's 20 ns ceiling and chgtol up to the tone, 347 s against 415 s at tt with the same gain.
+
+Detector gain four times low
+   A plain 0.13 um detector into a 67 kohm load was shunted by its own output resistance, and with a floating gate its gate-drain capacitance pulled the gate back. power_detector now has a common-source rf stage (gain about 2.5 at 2.44 GHz) ahead of an AC-coupled detector near weak inversion.
+
+Floating detector gate
+   A sampled, floating detector gate was meant to remove the bias resistor's noise, but with the PSP models the tone drives 30 to 60 pA of DC into the gate, independent of the time step and of gate tunnelling, which drifted it by millivolts within the 1 us comparison. The gate is biased through a resistor.
+
+Unequal charge injection in stage 2
+   With one stage-2 input capacitor on the copy side returned to vss, the switches injected unequal charge and left 6 mV of offset at the comparator. Stage 1 is a pair as well, so injection is common to both sides.
+
+Spread of the auto-zero delay
+   A current-starved delay for the second stage's zero spread from 50 to 270 ns over corners, and at ff_cold stage 2 opened before stage 1 had settled. An RC of 500 kohm and 0.26 pF sets the delay at 110 to 300 ns.
+
+Detector noise
+   The detector bench's transient is noiseless. A hand ``.noise`` run of the detector (100 kHz to 1 GHz) gave 1.32 mV rms at vdet at ss_hot, so a decision on a 0.1 dB step at 25 mV has a random error of roughly 0.2 dB at 1 sigma against the 0.1 dB at 3 sigma that the plan allows; at 65 mV it is about 0.03 dB. The largest sources are the detector's bias resistor, the detector transistor and its load. A 1:1 copy of the detector's bias with 2 pF on its node brought it to 0.80 mV in a later cut that is not in this design. Listed in signoff/pending.

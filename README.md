@@ -7,7 +7,7 @@ tools/test.sh    # every test and the whole sign-off
 
 Both commands work in a fresh clone, also with an empty HOME. Each installs the Debian packages and Python modules that it uses (apt-get, so it runs as root) and needs the workplace's tools on the PATH (signoff, ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys). In a fresh clone of commit 0ec5fbf, `env HOME= tools/demo.sh` took 6 minutes 40 seconds on one core, building the netlists, the three layouts and their extraction before the 13 us transient. It printed `top_code=23, top_cal_ok=1, top_first_stage_ma=1.9596, gain_db=29.303`. `tools/test.sh` is what CI runs (`.ci/run` calls it). Its time is given under Sign-off. The demo's figures above are from the earlier design and have not been taken again.
 
-Coulna is a 2.44 GHz variable-gain low-noise amplifier for the radio of a wireless microcontroller, in IHP SG13G2 at 1.2 V. A two-stage cascode amplifier with inductive source degeneration drives the gates of the mixer's switch pair. At power-up a SAR search trims the first-stage bias against the microcontroller's 10 µA reference, so that gain and noise figure hold at every corner without a worst-case current. Gain is stepped by an auxiliary transistor that loads the first-stage tank through a DC block, so no bias point moves and the cascode keeps the input match.
+Coulna is a 2.44 GHz variable-gain low-noise amplifier for the radio of a wireless microcontroller, in IHP SG13G2 at 1.2 V. A two-stage cascode amplifier with inductive source degeneration drives the gates of the mixer's switch pair. At power-up a SAR search trims the first-stage bias against the microcontroller's 10 µA reference, so that gain and noise figure hold at every corner without a worst-case current. Gain is stepped by an auxiliary transistor that loads the first-stage tank through a DC block, so no bias point moves and the cascode keeps the input match. With gcal high, the start-up sequence then calibrates each gain step against a 2.44 GHz tone from the microcontroller's synthesizer: a capacitive attenuator injects it at the amplifier's input, a power detector with an auto-zeroed preamplifier and a second comparator weighs rf_out between step 0 and step k, and an 8-bit search per step sets the gain device's gate through a segmented string (gain_dac).
 
 ```
  iref ─[ref switch]─ R_ref ─ 20k/0.5p ─┐ vref
@@ -15,10 +15,11 @@ Coulna is a 2.44 GHz variable-gain low-noise amplifier for the radio of a wirele
  bias_core ─pbias─► trim_mirror ─irep─ R_rep ─ 20k/0.5p ─┘ vrep                      │
  (beta multiplier)   │ 6-bit, rounded ◄────── trim[5:0] ──────── coulna_ctrl ◄─────────┘
                      ├─ilna1─► diode + ballast ──► M1 gate         (SAR, gain decode)
-                     └─ilna2─► diode ───────────► M3 gate    clk rst_n gain[2:0] done cal_ok
+                     └─ilna2─► diode ───────────► M3 gate    clk rst_n gain[2:0] gcal done cal_ok gcal_done gcal_ok
  rf_in ─ Lg ─► M1/M2 (Ls) ─ tank 1 ─► M3/M4 ─ tank 2 ─► rf_out ─► mixer switch gates
-                            │
-                            C0 ─ M_vg ◄─ vctrl ◄─ gain_ladder ◄─ gsel[7:0]
+   ▲ lg_in                  │                               │
+ tone ─► tone_injector         C0 ─ M_vg ◄─ vctrl ◄─ gain_dac ◄─ gzero, gcode[7:0]
+   (8 settings, 2 dB) ◄── drive[7:1]           power_detector ─► comparator 2 ─gcmp─► coulna_ctrl
 ```
 
 The LNA core, the trim mirror and the gain device are drawn in Magic Tcl (layout/) and every bench simulates their extraction. The replica runs at 25 times iref into R_rep, which is the same five rppd units as R_ref but in parallel, and the comparator sees both nodes through equal RC sections so that a load on the iref pin (up to 3 pF) leaves its kickback common mode.
@@ -70,10 +71,14 @@ The run ended in SIGNOFF PASS with signoff/pending empty, and all 44 cal transie
 
 ## Not built or not tested yet
 
-- IIP3 at step 7 misses the specification's stretch goal of -8 dBm (-12.16 dBm at tt) since tank 1 lost its damping resistor. Stretch rows gate nothing, so it is printed as a note by the sign-off and is not in signoff/pending.
+- The gain-step calibration is built on transistors, but two of its project rows are unmet and stand in signoff/pending: codes found at one end of the temperature range miss their steps at the other (row step_error_cross_temperature), and the attenuator's settings fall short of 2 dB a step, most of all from the drivers' rail (rows attenuator_error, attenuator_drive_error and tone_supply_leak). signoff/pending also lists what is not built: the calibration in the real-number model, the drawing of tone_injector, power_detector and gain_dac, the end of the whole-circuit transient of one step's search with the tone (`make gain-search`, some 18 hours of CPU), and the step table at the crossings, at 2.40 and 2.48 GHz and with an on-channel signal.
+- The detector bench runs without mismatch samples in CI. The gain device's large-signal error at balance is not simulated: at tt tank 1 carries about 22 mV at the balance level, above the 15 mV that the plan allowed at ss_cold, because the rebalanced amplifier makes most of its gain in stage 1.
+- The steps bench's search is judged from the rf port with an ideal 2 dB a step, and the attenuator and the detector are held to their own rows, so the step error in use is the sum of the three.
+- xschem/gain_dac.sch and xschem/tone_injector.sch are generated by their scripts, which type out their instance arrays and driver columns, and have not been rendered and looked at in xschem.
+- IIP3 at minimum gain misses the specification's stretch goal of -8 dBm (-14.85 dBm at tt) since tank 1 lost its damping resistor. Stretch rows gate nothing, so it is printed as a note by the sign-off and is not in signoff/pending.
 - `make plots` has not been run on this design, so the datasheet's curves are from an earlier design and say so. `make first-stage` was run on commit a61f28e.
 - xschem/trim_mirror.sch is generated by xschem/trim_mirror.py as a wired sheet of instance arrays. Its netlist matches the layout in LVS, but the sheet has not been rendered and looked at in xschem.
-- The arithmetic written inside the decks (the noise figure from the input-referred noise, mu from the S-parameters, S11 from the port voltage, the edge count and the code read-back of the cal deck) has no test of its own. The scripts benches/iip3.py, benches/top.py, benches/instances.py, benches/rules.py, benches/noise_table.py, benches/model/fit.py, layout/finish_gds.py, layout/merge_fingers.py and tools/cpu_table.py have unit tests in tests/.
+- The arithmetic written inside the decks (the noise figure from the input-referred noise, mu from the S-parameters, S11 from the port voltage, the edge count and the code read-back of the cal deck) has no test of its own. The new decks' arithmetic (the fundamental by correlation in the atten bench, the step error and the code margin in the steps bench, the detector bench's decisions and slopes) has no test of its own either. The scripts benches/iip3.py, benches/top.py, benches/instances.py, benches/rules.py, benches/noise_table.py, benches/model/fit.py, layout/finish_gds.py, layout/merge_fingers.py and tools/cpu_table.py have unit tests in tests/, and the generated sheets of gain_dac and tone_injector are compared with their scripts' output.
 - The comparator's noise is not simulated, because ngspice devices are silent in transient. Its offset is found in 0.25 mV steps by the cmp bench, and no row holds it.
 - The mismatch of the drawn trim mirror is simulated on the merged extraction, whose devices draw threshold and mobility mismatch for their whole area, so a gradient across the drawn array is not simulated.
 
