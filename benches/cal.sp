@@ -5,11 +5,10 @@ cal: power-up calibration of the whole circuit on transistors
 .include $ROOT/spice/coulna.spice
 .include $ROOT/benches/parts.spice
 * rshunt puts 1e12 ohm on every node, without which one mismatch sample stopped at a comparator decision (timestep too small)
-.option method=gear reltol=1e-4 rshunt=1e12
-* klu as the linear solver: on the deck of this bench at tt it gave the same code, first-stage error
-* and power as sparse 1.3 in 9 % less CPU time (the kit notes that klu fails some analyses, and .noise
-* in the rf bench reads wrong with it)
-.option klu
+* The trapezoidal method: on this deck at tt the transient took 36,500 Newton iterations against 40,800
+* with gear, with the same code, cycles and power and the first-stage error 0.00005 % away. klu as the
+* linear solver gave the same figures but failed operating points of the rf circuit at other corners.
+.option method=trap reltol=1e-4 rshunt=1e12
 
 xsupply vdd 0 bench_supply_ramp level={vdd} ramp=1u
 vlevel level 0 {vdd}

@@ -56,10 +56,11 @@ xload_high_p load_high gcmp_high vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.
 .save v(vdd) v(rf_low) v(rf_high) v(xdet_low.vdet) v(xdet_high.vdet) i(vsense_low)
 .save v(outp_low) v(outn_low) v(outp_high) v(outn_high) v(gcmp_low) v(gcmp_high)
 
-* klu as the linear solver: at tt it gave the same decisions, slopes and preamplifier outputs as
-* sparse 1.3 in 9 % less CPU time
-.option klu
-.option method=gear reltol=1e-4
+* the trapezoidal method at a 40 ps step: gear damps the tone's amplitude, and at tt trap at 40 ps
+* gave the same decisions as gear at 20 ps with the detector slopes 0.8 % higher, and trap at 20 ps
+* 1.8 % higher again, so this run is no further from the converged slope than gear at 20 ps was,
+* in 41,000 time points against 82,000
+.option method=trap reltol=1e-4
 
 .control
 set num_threads=1
@@ -78,7 +79,7 @@ foreach direction 1 2
     alterparam ratio=0.988553
   end
   reset
-  tran 20p 1640n 0 20p
+  tran 40p 1640n 0 40p
   meas tran supply avg v(vdd) from=50n to=90n
   let half = supply / 2
   meas tran tone_low pp v(rf_low) from=1000n to=1100n

@@ -6,10 +6,8 @@ gain_search: the whole circuit calibrates its bias, then searches step 1's gain 
 .include $ROOT/spice/coulna_ctrl.spice
 .include $ROOT/spice/coulna.spice
 .include $ROOT/benches/parts.spice
-* klu as in the cal bench
-.option klu
-* rshunt as in the cal bench, which stopped at a comparator decision without it
-.option method=gear reltol=1e-4 rshunt=1e12
+* the cal bench's method and rshunt, without which that bench stopped at a comparator decision
+.option method=trap reltol=1e-4 rshunt=1e12
 
 * the clock's first rising edge after reset is at 2.5 us and done rises at its tenth, 11.5 us;
 * the search starts at that edge in period 6: periods 6 and 7 settle, 8 to 15 are the first

@@ -77,8 +77,8 @@ rtemperature temperature 0 1meg
 .control
 set num_threads=1
 * every operating point of these benches failed ngspice's first 100 plain Newton iterations and then
-* converged by gmin stepping, so they go to gmin stepping at once: the rf bench at tt gave the same
-* figures in 33 s of CPU against 38 s
+* converged by gmin stepping, so they go to gmin stepping at once: at tt the rf bench gave the same
+* figures in 33 s of CPU against 38 s, and the steps bench the same codes
 option noopiter
 * values cross analyses as shell variables, because each analysis makes a new current plot
 let vd_vector = @vlevel[dc]

@@ -3,9 +3,6 @@ stab: two-port stability from 0.1 to 20 ghz at gain steps 0 and 7, after the tri
 .include $ROOT/spice/coulna_analog.spice
 .include $ROOT/benches/parts.spice
 .include $ROOT/benches/search.spice
-* klu as the linear solver: at tt, with the operating points straight to gmin stepping (search.spice),
-* the same codes and mu as sparse 1.3 to 5 digits, in 36 s of CPU against 43 s
-.option klu
 
 xsupply vdd 0 bench_supply level={vdd}
 vlevel level 0 {vdd}

@@ -3,9 +3,6 @@ steps: calibrated gain steps, an 8-bit search of each step's gain code in operat
 .include $ROOT/spice/coulna_analog.spice
 .include $ROOT/benches/parts.spice
 .include $ROOT/benches/search.spice
-* klu as the linear solver: at tt, with the operating points straight to gmin stepping (search.spice),
-* the same codes as sparse 1.3, every figure within 0.0003 dB, in 166 s of CPU against 268 s
-.option klu
 
 xsupply vdd 0 bench_supply level={vdd}
 vlevel level 0 {vdd}

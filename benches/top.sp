@@ -5,11 +5,8 @@ top: whole circuit calibrates itself, then amplifies a 2.44 ghz tone at step 0
 .include $ROOT/spice/coulna.spice
 .include $ROOT/benches/parts.spice
 * rshunt puts 1e12 ohm on every node, without which one mismatch sample stopped at a comparator decision (timestep too small)
-.option method=gear reltol=1e-4 rshunt=1e12
-* klu as the linear solver: on this deck at tt it gave the same trim code, first-stage current
-* and gain as sparse 1.3 in 10 % less CPU time (the kit notes that klu fails some analyses, and .noise
-* in the rf bench reads wrong with it)
-.option klu
+* the cal bench's method (see there)
+.option method=trap reltol=1e-4 rshunt=1e12
 
 xsupply vdd 0 bench_supply_ramp level={vdd} ramp=1u
 vlevel level 0 {vdd}
