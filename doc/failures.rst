@@ -271,7 +271,7 @@ Whole-circuit transients slowed by the new cells
    With gain_dac, tone_injector, power_detector and the second comparator in coulna_analog, one cal run at tt took about 210 s of CPU against 83 s before (about 60 s each for the dac and for the other three cells, hand runs with each removed). The cal transient now ends at 16 us and reads the first stage over 15 to 16 us, 0.03 % from its value over 17 to 20 us at tt with the same code, for 144 s a run. The top bench's transient takes the cal bench's 20 ns ceiling and chgtol up to the tone, 347 s against 415 s at tt with the same gain.
 
 CI over its CPU budget with the calibration cells
-   With the four new cells the benches at tt took, in ngspice's CPU time: cal 140 s (44 runs), top 263 s, steps 268 s, detector 350 s and iip3 367 s, which with the planted detector fault (a rerun of the detector bench at four corners) and the model fit summed to an estimated 200 CPU minutes against the 180 of the project's limit. Most of the time goes to the devices' evaluation: in the detector run 174 s of 190 s of transient analysis were load time, each operating point of the rf circuit takes about 580 Newton iterations, and in the cal transient each clock edge costs about 250 time points of 5 to 40 ps over 12 ns while the digital cells switch, whatever the edge's breakpoints, chgtol after done, an RC snubber on vdd or trtol and itl4 (hand runs of the tt decks, same iteration counts within 1 %). Fixes, each shown on the tt deck: the trapezoidal method in the cal and top transients (36,500 Newton iterations against 40,800 in cal, same code, cycles and power, first-stage error within 0.00005 %); the detector transient on the trapezoidal method at 40 ps (same decisions as gear at 20 ps, slopes 0.8 % higher, and trap at 20 ps 1.8 % higher again, so no further from the converged slope than gear at 20 ps; gear at 40 ps read the tone 2 % low); gmin stepping at once in the trim search's operating points, which always failed their first 100 plain Newton iterations (rf 33 s against 38 s with the same figures, steps with the same codes); and the planted fault of the new cells on the idle bench instead of the detector bench. klu as the linear solver saved 9 to 38 % at tt (steps 166 s) but failed the operating points of the steps bench at ss_hot, ss_cold and ff_cold and of the model bench's reference at tt, so no bench uses it.
+   With the four new cells the benches at tt took, in ngspice's CPU time: cal 140 s (44 runs), top 263 s, steps 268 s, detector 350 s and iip3 367 s, which with the planted detector fault (a rerun of the detector bench at four corners) and the model fit summed to an estimated 200 CPU minutes against the 180 of the project's limit. Most of the time goes to the devices' evaluation: in the detector run 174 s of 190 s of transient analysis were load time, each operating point of the rf circuit takes about 580 Newton iterations, and in the cal transient each clock edge costs about 250 time points of 5 to 40 ps over 12 ns while the digital cells switch, whatever the edge's breakpoints, chgtol after done, an RC snubber on vdd or trtol and itl4 (hand runs of the tt decks, same iteration counts within 1 %). Fixes, each shown on the tt deck: the trapezoidal method in the cal and top transients (36,500 Newton iterations against 40,800 in cal, same code, cycles and power, first-stage error within 0.00005 %); the detector transient on the trapezoidal method at 40 ps (same decisions as gear at 20 ps, slopes 0.8 % higher, and trap at 20 ps 1.8 % higher again, so no further from the converged slope than gear at 20 ps; gear at 40 ps read the tone 2 % low); gmin stepping at once in the trim search's operating points, which always failed their first 100 plain Newton iterations (rf 33 s against 38 s with the same figures, steps with the same codes); and the planted fault of the new cells on the idle bench instead of the detector bench. klu as the linear solver saved 9 to 38 % at tt (steps 166 s) but failed the operating points of the steps bench at ss_hot, ss_cold and ff_cold and of the model bench's reference at tt, so no bench uses it. A fresh clone's ``.ci/run`` of commit 4a80117 with these fixes still took 230.6 CPU minutes (cal 122.6 over 44 runs, about 167 s a run with eight runs side by side, against 140 s alone), so the limit stays missed, listed in signoff/pending. Stopping the microcontroller's clock after the reference's release cut the cal transient's Newton iterations by only 10 % at tt (hand run, not kept). Hand runs of the tt cal deck with gain_dac removed took 32 s less and with the other three new cells removed 44 s less, of 145 s, so the cells that idle through the bias calibration carry about half of its cost; fewer devices in them is the fix that is left.
 
 Detector gain four times low
    A plain 0.13 um detector into a 67 kohm load was shunted by its own output resistance, and with a floating gate its gate-drain capacitance pulled the gate back. power_detector now has a common-source rf stage (gain about 2.5 at 2.44 GHz) ahead of an AC-coupled detector near weak inversion.
