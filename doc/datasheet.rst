@@ -112,7 +112,7 @@ The noise figure at step 0 over the band at tt and ss_hot is plotted below from 
 Performance
 -----------
 
-The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.ci/run`` on a fresh clone of commit a61f28e, which ended in SIGNOFF PASS, with the three drawn cells simulated from their merged extraction and the other cells on their schematics. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient, with 3 pF on the iref pin. The model figures compare the real-number model, fitted at the corner from block runs on the same extracted cells, with the transistors of the same run. All 44 cal transients of that run (the nominal run and 10 mismatch samples at each corner) finished.
+The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.ci/run`` on a fresh clone of commit b8792b0, which ended in SIGNOFF OPEN with only rows of signoff/pending failing (the gain calibration's step_error_cross_temperature, attenuator_error, attenuator_drive_error and tone_supply_leak), with the three drawn cells simulated from their merged extraction and the other cells on their schematics. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient, with 3 pF on the iref pin. The model figures compare the real-number model, fitted at the corner from block runs on the same extracted cells, with the transistors of the same run. All 44 cal transients of that run (the nominal run and 10 mismatch samples at each corner) finished.
 
 .. list-table::
    :header-rows: 1
@@ -125,46 +125,46 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.
      - ff_cold
    * - Gain at 2.44 GHz, step 0, extracted (dB)
      - at least 18 (21, project's own)
-     - 33.28
-     - 31.58
-     - 39.63
-     - 33.08
+     - 33.27
+     - 31.56
+     - 39.60
+     - 33.07
    * - NF at step 0, extracted (dB)
      - at most 4.5 (3.5 at tt, stretch; project's own 3.5, and 2.5 at tt)
-     - 2.11
-     - 2.93
+     - 2.12
+     - 2.94
      - 1.37
      - 1.38
    * - S11, 2.40 to 2.48 GHz, worst of steps 0 and 7, extracted (dB)
      - at most -8 (-12, project's own)
-     - -14.44
+     - -14.42
      - -15.79
-     - -15.84
-     - -13.71
+     - -15.83
+     - -13.69
    * - Gain range, step 0 less step 7, extracted (dB)
      - at least 10 (15, project's own)
-     - 16.87
-     - 16.48
-     - 21.19
-     - 16.33
-   * - S11 at every gain step, extracted (dB)
+     - 19.84
+     - 18.62
+     - 20.56
+     - 17.77
+   * - S11 at every calibrated gain step, extracted (dB)
      - at most -8 (project's own)
-     - -14.44
+     - -14.42
      - -15.79
-     - -15.84
-     - -13.71
-   * - Drop in gain from one step to the next, extracted (dB)
+     - -15.83
+     - -13.69
+   * - Drop in gain from one calibrated step to the next, extracted (dB)
      - 1 to 4 (project's own)
-     - 2.09 to 2.61
-     - 2.16 to 2.61
-     - 2.58 to 3.62
-     - 1.50 to 2.65
+     - 1.97 to 2.07
+     - 1.96 to 2.05
+     - 1.95 to 2.07
+     - 1.95 to 2.06
    * - First-stage current against 200 x iref, 10 mismatch samples (%)
      - within 5
-     - -1.96 to +0.49
-     - -2.27 to +0.67
-     - -2.12 to +0.88
-     - -1.36 to +2.06
+     - -2.00 to +0.45
+     - -2.30 to +0.63
+     - -2.13 to +0.87
+     - -1.38 to +2.04
    * - Calibration, rising clock edges to done
      - at most 12
      - 10
@@ -185,16 +185,16 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.
      - 24
    * - Gain in one transient after calibration (dB)
      - at least 18
-     - 32.89
-     - 31.34
-     - 39.34
-     - 32.92
+     - 32.94
+     - 31.39
+     - 39.39
+     - 32.95
    * - Least mu, 0.1 to 20 GHz
      - at least 1
-     - 1.0197
-     - 1.0144
-     - 1.0141
-     - 1.0261
+     - 1.0196
+     - 1.0143
+     - 1.0140
+     - 1.0260
    * - Bias start-up, 1 us supply ramp (us)
      - at most 2
      - 0.60
@@ -203,24 +203,24 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.
      - 0.05
    * - Model gain less transistor gain, step 0 (dB)
      - within 1
-     - +0.01
-     - -0.02
-     - +0.15
-     - +0.01
+     - +0.02
+     - -0.00
+     - +0.18
+     - +0.02
    * - Model less transistors, worst of the eight steps (dB)
      - within 1 (project's own)
-     - -0.03
-     - -0.08
-     - +0.15
+     - -0.05
+     - -0.07
+     - +0.18
      - +0.04
    * - Model's own gain, step 0 (dB)
      - at least 18 (project's own)
      - 33.29
-     - 31.55
+     - 31.56
      - 39.78
-     - 33.08
+     - 33.09
 
-At tt the supply power after calibration is 6.62 mW against the specification's 10 mW and the project's 7.0 mW. IIP3 at minimum gain (gain_dac at its last code, 255) is -14.85 dBm, which misses the specification's stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. It was +1.06 dBm before tank 1 lost its damping resistor and -12.16 dBm at the last tap of the gain ladder that gain_dac replaced, because d1 carries about 11 dB more signal at minimum gain while the gain device sits in moderate inversion. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 15 to 16 us after power-up, against the reference current measured while it was lent.
+At tt the supply power after calibration is 6.63 mW against the specification's 10 mW and the project's 7.0 mW. IIP3 at minimum gain (gain_dac at its last code, 255) is -14.85 dBm, which misses the specification's stretch goal of -8 dBm, from a two-tone transient at -25 dBm per tone. It was +1.06 dBm before tank 1 lost its damping resistor and -12.16 dBm at the last tap of the gain ladder that gain_dac replaced, because d1 carries about 11 dB more signal at minimum gain while the gain device sits in moderate inversion. Start-up with a 100 us ramp settles before the supply reaches 95 % at every corner. The first-stage current is read from the Ls coil in the cal bench, 15 to 16 us after power-up, against the reference current measured while it was lent.
 
 The coils are lumped models with Q = 10 at 2.44 GHz and 27 C. Their series resistance carries the TopMetal2 sheet-resistance coefficient of 3800 ppm/K from the kit's process specification (rev. 1.2, section 2.13), so gain and NF are lower at the hot corners and higher at the cold ones than with a resistance that holds its value.
 
@@ -229,9 +229,61 @@ Gain steps
 
 gain_dac drives the gate of the gain device from an 8-bit code. Sixteen equal rppd segments of 3.43 kohm above a 3 kohm bottom resistor carry about 4 uA from a copy of a PMOS peaking current source, with taps from 10 to 300 mV. Two 4-level NMOS trees pick taps c and c + 1 of the coarse code gcode[7:4], a 4-bit fine chain of 30 kohm units in two complementary binary halves divides that segment, and a PMOS follower (172/0.48, its well on vctrl) lifts the selected level onto vctrl. Every code step is monotonic and the 2 to 14 dB targets lie between about 0.27 and 0.54 V, where a code moves the gain by at most 0.11 dB. gzero ties vctrl to vss through a 1/0.13 pull-down for step 0. The cell has 89 MOS and 51 resistors and draws 15 to 23 uA at the four corners. xschem/gain_dac.py types out its sheet.
 
-The steps bench repeats the controller's search in operating points and single-frequency AC on the whole analog circuit. For each step k an 8-bit search keeps a bit while the gain from the rf port at 2.44 GHz is still above step 0's less 2k dB, and the step is then measured at its code. The search stands in for the tone, the attenuator and the detector, which have benches of their own below. The table gives the gain (dB) at each calibrated step on the extracted core, and the code found, from the sign-off run named under Gain-step calibration.
+The steps bench repeats the controller's search in operating points and single-frequency AC on the whole analog circuit. For each step k an 8-bit search keeps a bit while the gain from the rf port at 2.44 GHz is still above step 0's less 2k dB, and the step is then measured at its code. The search stands in for the tone, the attenuator and the detector, which have benches of their own below. The table gives the gain (dB) at each calibrated step on the extracted core, and the code found, from the sign-off run named under Performance, with each step's error against 2k dB in brackets. The calibrated steps at the crossings are not simulated yet (signoff/pending).
 
-GAIN_STEP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Gain (dB), code and error (dB)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Step 0 (target 0 dB below step 0)
+     - 33.27
+     - 31.56
+     - 39.60
+     - 33.07
+   * - Step 1 (target 2 dB below step 0)
+     - 31.30 (code 34, -0.03)
+     - 29.60 (code 47, -0.04)
+     - 37.63 (code 50, -0.03)
+     - 31.09 (code 52, -0.03)
+   * - Step 2 (target 4 dB below step 0)
+     - 29.32 (code 69, -0.05)
+     - 27.57 (code 85, -0.02)
+     - 35.60 (code 82, -0.01)
+     - 29.14 (code 84, -0.07)
+   * - Step 3 (target 6 dB below step 0)
+     - 27.31 (code 94, -0.05)
+     - 25.59 (code 111, -0.04)
+     - 33.65 (code 104, -0.05)
+     - 27.16 (code 108, -0.09)
+   * - Step 4 (target 8 dB below step 0)
+     - 25.35 (code 115, -0.08)
+     - 23.62 (code 133, -0.06)
+     - 31.69 (code 123, -0.10)
+     - 25.12 (code 130, -0.06)
+   * - Step 5 (target 10 dB below step 0)
+     - 23.27 (code 136, -0.01)
+     - 21.62 (code 154, -0.06)
+     - 29.62 (code 142, -0.02)
+     - 23.15 (code 151, -0.09)
+   * - Step 6 (target 12 dB below step 0)
+     - 21.31 (code 156, -0.04)
+     - 19.61 (code 175, -0.05)
+     - 27.65 (code 160, -0.05)
+     - 21.10 (code 174, -0.03)
+   * - Step 7 (target 14 dB below step 0)
+     - 19.33 (code 177, -0.07)
+     - 17.56 (code 197, -0.00)
+     - 25.65 (code 179, -0.06)
+     - 19.12 (code 198, -0.05)
+   * - S11 worst of the eight steps (dB)
+     - -14.42
+     - -15.79
+     - -15.83
+     - -13.69
 
 Gain-step calibration
 ---------------------
@@ -266,7 +318,71 @@ gcal_done rises at the 140th rising edge after the release of rst_n. A rising gc
 
 tone_injector keeps each of its eight unit capacitors on the attenuator's output node x and drives the unit's bottom plate either with the tone or from vss, so the load on x never changes and each setting is the ratio of driven to total capacitance: 100 fF driven at setting 0 and 19.95 fF at setting 7. Seven drive lines from coulna_ctrl, a thermometer of the setting, take units off the tone. Each unit's driver is a nand and an inverter sized with its unit, so the edges of all units arrive together, and the drivers run from their own rail behind about 50 ohm and 40 pF. A 195 fF fixed shunt holds x near 0.2 V, and a 40 fF capacitor couples x to lg_in through a 4/0.13 switch, which opens with the tone off. xschem/tone_injector.py types out its sheet.
 
-GAIN_CAL_TABLE
+The sign-off run named under Performance gives, at the four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Worst step error after calibration (dB)
+     - within 0.3
+     - -0.08
+     - -0.06
+     - -0.10
+     - -0.09
+   * - Worst step error with the codes of the other temperature end (dB)
+     - within 0.5
+     - +0.95
+     - -1.73
+     - +1.56
+     - -1.58
+   * - Least distance of a code from either end
+     - at least 2
+     - 34
+     - 47
+     - 50
+     - 52
+   * - Attenuator in AC into the amplifier, worst setting (dB)
+     - within 0.1
+     - -0.091
+     - -0.119
+     - -0.096
+     - -0.091
+   * - Attenuator drivers in transient into 25 ohm, worst setting (dB)
+     - within 0.1
+     - -0.44
+     - -0.77
+     - -0.54
+     - -0.28
+   * - Tone through vdd at rf_out against balance (dB)
+     - at most -39
+     - -40.1
+     - -44.3
+     - -42.4
+     - -34.0
+   * - Tone at rf_out at balance (mV)
+     - 
+     - 31.2
+     - 25.4
+     - 65.1
+     - 30.4
+   * - Wrong detector decisions, 0.1 dB up and down at 25 and 65 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Calibration cells' current after calibration (uA)
+     - at most 50
+     - 20.8
+     - 18.3
+     - 15.1
+     - 22.8
 
 The step error of the table is the search's own, from the rf port. The attenuator, the detector and the injection path add to it in use: the detector bench decides a step of 0.1 dB up and down correctly at 25 and 65 mV at rf_out at every corner, but the atten bench shows the settings up to 0.12 dB short of 2 dB a step into the amplifier in AC (ss_hot), up to 0.77 dB short from the drivers in transient, where the drivers' rail sags by an amount that follows the setting, and the tone through vdd at -34 dB of balance at ff_cold against the project's -39 dB, so the calibrated steps would be wrong by about that much in use (rows attenuator_error, attenuator_drive_error and tone_supply_leak, listed in signoff/pending; doc/failures.rst, "Drivers' rail sag"). Codes found at one end of the temperature range miss their steps at the other by about 1 to 1.7 dB, against the project's 0.5 dB (listed in signoff/pending). The step error at 2.40 and 2.48 GHz, the calibrated steps at the crossings and the largest on-channel signal that the calibration tolerates have not been simulated, and a whole-circuit transient of step 1's search with the tone (``make gain-search``) has not been run to its end: with the tone on, its step falls to about 2.3 ps, some 18 hours of CPU for the search. Every figure of this section is from transistors: the extracted lna_core, trim_mirror and gain_device and the schematics of the other cells, which are not drawn yet. The real-number model does not cover the gain calibration.
 
@@ -408,7 +524,7 @@ The plot below is from the earlier design (``make plots`` on commit 42e79bf) and
 Calibration temperature
 -----------------------
 
-The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits (sign-off run of commit a61f28e, extracted core; the stage-1 current is printed by the rf bench in its log).
+The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits (sign-off run of commit b8792b0, extracted core; the stage-1 current is printed by the rf bench in its log).
 
 .. list-table::
    :header-rows: 1
@@ -423,28 +539,28 @@ The code is found once, at power-up, and the bias then follows the temperature o
      - tt, 27 C
      - 2.49
      - +24 %
-     - 35.01
+     - 35.00
      - 2.01
    * - ss, 1.08 V, -40 C
      - ss_hot, 85 C
      - 2.82
      - +43 %
-     - 33.73
+     - 33.70
      - 2.80
    * - ss, 1.08 V, 85 C
      - ss_cold, -40 C
      - 1.39
      - -30 %
-     - 36.41
+     - 36.39
      - 1.53
    * - ff, 1.32 V, 85 C
      - ff_cold, -40 C
      - 1.41
      - -30 %
-     - 29.84
+     - 29.85
      - 1.57
 
-The least mu over the same cases is 1.0140 (ss_cold).
+The least mu over the same cases is 1.0139 (ss_cold).
 
 Corners between the specification's
 -----------------------------------

@@ -26,52 +26,61 @@ The LNA core, the trim mirror and the gain device are drawn in Magic Tcl (layout
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/coulna.toml` in `.ci/run` on a fresh clone of commit a61f28e, which ended in SIGNOFF PASS, in which every bench simulates lna_core, trim_mirror and gain_device from their merged extraction, and bias_core, the comparator, the gain ladder and the kit's buffers from their schematics with junction areas. signoff labels such a row "met on the schematic", because some cells have no layout. The worst corner is given for each row, and doc/datasheet.rst has every corner.
+Every figure below comes from the sign-off run `signoff run signoff/coulna.toml` in `.ci/run` on a fresh clone of commit b8792b0, which ended in SIGNOFF OPEN: every row passed except four project rows of the gain calibration, each listed in signoff/pending. Every bench simulates lna_core, trim_mirror and gain_device from their merged extraction, and bias_core, the comparator, gain_dac, tone_injector, power_detector and the kit's buffers from their schematics with junction areas. signoff labels such a row "met on the schematic", because some cells have no layout. The worst corner is given for each row, and doc/datasheet.rst has every corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain at 2.44 GHz, step 0, extracted core | at least 18 dB | 31.58 dB | ss_hot |
-| NF at step 0, extracted core | at most 4.5 dB | 2.93 dB | ss_hot |
-| S11, 2.40 to 2.48 GHz, steps 0 and 7, extracted core | at most -8 dB | -13.71 dB | ff_cold |
-| Gain range, extracted core | at least 10 dB | 16.33 dB | ff_cold |
-| First-stage current after calibration, 10 mismatch samples | within 5 % | -2.27 to +2.06 % | ss_hot sample 7 |
+| Gain at 2.44 GHz, step 0, extracted core | at least 18 dB | 31.56 dB | ss_hot |
+| NF at step 0, extracted core | at most 4.5 dB | 2.94 dB | ss_hot |
+| S11, 2.40 to 2.48 GHz, steps 0 and 7, extracted core | at most -8 dB | -13.69 dB | ff_cold |
+| Gain range, extracted core | at least 10 dB | 17.77 dB | ff_cold |
+| First-stage current after calibration, 10 mismatch samples | within 5 % | -2.30 to +2.04 % | ss_hot sample 7 |
 | Calibration cycles | at most 12 | 10 | every corner |
-| Supply power after calibration | at most 10 mW | 6.62 mW | tt |
-| NF at typical, extracted core (stretch) | at most 3.5 dB | 2.11 dB | tt |
-| IIP3 at step 7 (stretch) | at least -8 dBm | -12.16 dBm, missed | tt |
-| Gain in one transient after calibration, whole circuit | at least 18 dB | 31.34 dB (32.89 dB at tt) | ss_hot |
-| Least mu, 0.1 to 20 GHz, steps 0 and 7 | at least 1 | 1.0141 | ss_cold |
+| Supply power after calibration | at most 10 mW | 6.63 mW | tt |
+| NF at typical, extracted core (stretch) | at most 3.5 dB | 2.12 dB | tt |
+| IIP3 at minimum gain, gain code 255 (stretch) | at least -8 dBm | -14.85 dBm, missed | tt |
+| Gain in one transient after calibration, whole circuit | at least 18 dB | 31.39 dB (32.94 dB at tt) | ss_hot |
+| Least mu, 0.1 to 20 GHz, steps 0 and 7 | at least 1 | 1.0140 | ss_cold |
 | Bias start-up after the supply ramp | at most 2 us | 1.07 us | ss_cold, 1 us ramp |
-| Model gain less transistor gain, step 0 | within 1 dB | +0.15 dB | ss_cold |
+| Model gain less transistor gain, step 0 | within 1 dB | +0.18 dB | ss_cold |
 | Logic bench failures, reset test unknown outputs | 0 | 0, 0 | |
-| Flow slack, routing and antenna violations | at least 0 ns, 0 | 0.124 ns, 0 | |
+| Flow slack, routing and antenna violations | at least 0 ns, 0 | 0.077 ns, 0 | |
 
 The project adds rows of its own:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| NF at step 0 | at most 3.5 dB, and 2.5 dB at tt | 2.93 dB, 2.11 dB at tt | ss_hot |
-| Gain at step 0 | at least 21 dB | 31.58 dB | ss_hot |
-| S11 at every gain step | at most -12 dB (and -8 dB) | -13.71 dB | ff_cold |
-| Gain range | at least 15 dB | 16.33 dB | ff_cold |
-| Supply power after calibration | at most 7.0 mW | 6.62 mW | tt |
-| Drop in gain from one step to the next | 1 to 4 dB | 1.50 to 3.62 dB | ff_cold, ss_cold |
-| Model less transistors at the step where they differ most | within 1 dB | +0.15 dB | ss_cold, step 0 |
-| The model's own maximum-step gain | at least 18 dB | 31.55 dB | ss_hot |
+| NF at step 0 | at most 3.5 dB, and 2.5 dB at tt | 2.94 dB, 2.12 dB at tt | ss_hot |
+| Gain at step 0 | at least 21 dB | 31.56 dB | ss_hot |
+| S11 at every calibrated gain step | at most -12 dB (and -8 dB) | -13.69 dB | ff_cold |
+| Gain range | at least 15 dB | 17.77 dB | ff_cold |
+| Supply power after calibration | at most 7.0 mW | 6.63 mW | tt |
+| Drop in gain from one calibrated step to the next | 1 to 4 dB | 1.95 to 2.07 dB | |
+| Step error after the gain calibration's search, from the rf port | within 0.3 dB | -0.10 dB | ss_cold |
+| Step error with the codes found at the other end of the temperature range | within 0.5 dB | -1.73 dB, **unmet** | ss_hot |
+| Gain codes' distance from either end of 0 to 255 | at least 2 | 34 | tt, step 1 |
+| Attenuator in AC into the amplifier, against 2 dB a setting | within 0.1 dB | -0.119 dB, **unmet** | ss_hot |
+| Attenuator's drivers in transient into 25 ohm, against 2 dB a setting | within 0.1 dB | -0.77 dB, **unmet** | ss_hot |
+| Tone through vdd at rf_out, against balance | at most -39 dB | -34.0 dB, **unmet** | ff_cold |
+| Wrong decisions of the detector, 0.1 dB up and down at 25 and 65 mV | 0 | 0 | every corner |
+| Calibration cells' current after calibration | at most 50 uA | 22.8 uA | ff_cold |
+| Model less transistors at the step where they differ most | within 1 dB | +0.18 dB | ss_cold, step 0 |
+| The model's own maximum-step gain | at least 18 dB | 31.56 dB | ss_hot |
 | Transient code less operating-point code, 10 samples, 3 pF on iref | within 1 LSB | -1 to 0 | every corner |
 | Transient code's distance from either end of the range, 10 samples | at least 4 | 9 | ss_cold sample 7 |
 | M1 and its diode as separate transistors in the simulated netlist | at least 8 | 8 and 8 | |
 | Comparator decisions and output in its reset half-period | 0 errors | 0, 0 | every corner |
-| Gain, NF and mu with the code found at the other end of the temperature range | 18 dB, 4.5 dB, 1 | 29.84 dB (ff_cold), 2.80 dB (ss_hot), 1.0140 (ss_cold) | |
+| Gain, NF and mu with the code found at the other end of the temperature range | 18 dB, 4.5 dB, 1 | 29.85 dB (ff_cold), 2.80 dB (ss_hot), 1.0139 (ss_cold) | |
 | LU.b and wide-metal spacing on each drawn cell (benches/rules.py) | 0 | 0 | |
 
-The run ended in SIGNOFF PASS with signoff/pending empty, and all 44 cal transients (the nominal run and 10 mismatch samples at each corner) finished. `signoff run` on signoff/lna_core.toml, signoff/trim_mirror.toml and signoff/gain_device.toml ended in SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at every corner. The five planted faults each failed their row: a trim reset left out of the logic (logic_reset), tank 1's capacitor Ct1 drawn 22.4 um a side where 12.4 um is meant (gain_max, and in a second entry the model's own gain, model_gain_max), the start-up injector wired to the wrong node (startup), and a gap in the substrate-tie ring round M1 (lna_core_lub). The committed model parameter files (model/parameters/) equalled the ones fitted in the run.
+All 44 cal transients (the nominal run and 10 mismatch samples at each corner) finished. `signoff run` on signoff/lna_core.toml, signoff/trim_mirror.toml and signoff/gain_device.toml ended in SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at every corner. The six planted faults each failed their row: a trim reset left out of the logic (logic_reset), tank 1's capacitor Ct1 drawn 22.4 um a side where 12.4 um is meant (gain_max, and in a second entry the model's own gain, model_gain_max), the start-up injector wired to the wrong node (startup), a gap in the substrate-tie ring round M1 (lna_core_lub), and gain_dac's RSET typed as 10 kohm where 100 kohm is meant (calibration_cells_idle). The committed model parameter files (model/parameters/) equalled the ones fitted in the run. signoff noted that an operating point of the detector bench converged only by ngspice's transient fallback.
 
 `make first-stage` (outside CI) runs the cal bench with 20 mismatch samples at the four corners and at ff_hot_high, and `make plots` draws the datasheet's curves (doc/*.png) from the benches' own output, installing matplotlib into a virtual environment under build/.
 
 ## Not built or not tested yet
 
-- The gain-step calibration is built on transistors, but two of its project rows are unmet and stand in signoff/pending: codes found at one end of the temperature range miss their steps at the other (row step_error_cross_temperature), and the attenuator's settings fall short of 2 dB a step, most of all from the drivers' rail (rows attenuator_error, attenuator_drive_error and tone_supply_leak). signoff/pending also lists what is not built: the calibration in the real-number model, the drawing of tone_injector, power_detector and gain_dac, the end of the whole-circuit transient of one step's search with the tone (`make gain-search`, some 18 hours of CPU), and the step table at the crossings, at 2.40 and 2.48 GHz and with an on-channel signal.
+- `.ci/run` takes more than the project's 180 CPU minutes (below), listed in signoff/pending; the cells of the gain calibration carry about half of each cal transient's cost while they idle.
+- The gain-step calibration is built on transistors, but four of its project rows are unmet and stand in signoff/pending: codes found at one end of the temperature range miss their steps at the other (row step_error_cross_temperature), and the attenuator's settings fall short of 2 dB a step, most of all from the drivers' rail (rows attenuator_error, attenuator_drive_error and tone_supply_leak). signoff/pending also lists what is not built: the calibration in the real-number model, the drawing of tone_injector, power_detector and gain_dac, the end of the whole-circuit transient of one step's search with the tone (`make gain-search`, some 18 hours of CPU), and the step table at the crossings, at 2.40 and 2.48 GHz and with an on-channel signal.
 - The detector bench runs without mismatch samples in CI. The gain device's large-signal error at balance is not simulated: at tt tank 1 carries about 22 mV at the balance level, above the 15 mV that the plan allowed at ss_cold, because the rebalanced amplifier makes most of its gain in stage 1.
 - The steps bench's search is judged from the rf port with an ideal 2 dB a step, and the attenuator and the detector are held to their own rows, so the step error in use is the sum of the three.
 - xschem/gain_dac.sch and xschem/tone_injector.sch are generated by their scripts, which type out their instance arrays and driver columns, and have not been rendered and looked at in xschem.
@@ -96,25 +105,29 @@ It sets up the machine as above and calls `make test`.
 
 It netlists the xschem cells, draws the three layouts with Magic, extracts them and merges their parallel fingers, builds the logic's d_cosim library with Verilator, lints and synthesises the logic, runs the unit tests of the project's own scripts, fits the model's parameter files at the four corners with the model bench, and then runs `signoff run` on the three cells' configurations and on signoff/coulna.toml. tools/test.sh installs the Debian packages that the build uses, prints signoff/pending and calls `make test`, and `.ci/run` calls tools/test.sh.
 
-Magic's extraction lists every finger as a device (2,843 transistors in trim_mirror, 206 in lna_core and 16 in gain_device). Every bench simulates build/merged/ instead, where layout/merge_fingers.py merges parallel fingers into one device of summed width, finger count and junction areas: every finger between the same nets in trim_mirror (118 transistors), and only the fingers of one drawn transistor in lna_core (32, with M1 and its diode 8 each) and gain_device (1). The cal transient runs at the default reltol with a 20 ns step ceiling and chgtol 1e-16 C, and its operating points at reltol 1e-4. The microcontroller's clock edge is eight sources in series, one 2 ns ramp with a breakpoint every 0.25 ns: with one source and the default chgtol, some mismatch samples stopped with "timestep too small" at the first clock edges (doc/failures.rst, "Samples stopped at the first clock edges after reset"). On commit 65a339f, before these changes, one cal run at tt took 202 s of CPU. With the merge and the transient's numerics it took 66 s, with the same codes over the 10 tt samples and the first-stage error within 0.0001 % (ngspice's own CPU time, hand runs and `signoff sim`, described in doc/failures.rst). The finer chgtol that lets every sample finish raised it to about 83 s (60.6 CPU minutes over the 44 cal runs of the sign-off run of commit a61f28e).
+Magic's extraction lists every finger as a device (2,843 transistors in trim_mirror, 206 in lna_core and 16 in gain_device). Every bench simulates build/merged/ instead, where layout/merge_fingers.py merges parallel fingers into one device of summed width, finger count and junction areas: every finger between the same nets in trim_mirror (118 transistors), and only the fingers of one drawn transistor in lna_core (32, with M1 and its diode 8 each) and gain_device (1). The cal transient runs on the trapezoidal method at the default reltol with a 20 ns step ceiling and chgtol 1e-16 C, and its operating points at reltol 1e-4; the top transient takes the same numerics up to its tone. The detector bench runs on the trapezoidal method at a 40 ps step, and the trim search's operating points go to gmin stepping at once (doc/failures.rst, "CI over its CPU budget with the calibration cells"). The microcontroller's clock edge is eight sources in series, one 2 ns ramp with a breakpoint every 0.25 ns: with one source and the default chgtol, some mismatch samples stopped with "timestep too small" at the first clock edges (doc/failures.rst, "Samples stopped at the first clock edges after reset"). On commit 65a339f, before these changes, one cal run at tt took 202 s of CPU. With the merge and the transient's numerics it took 66 s, with the same codes over the 10 tt samples and the first-stage error within 0.0001 % (ngspice's own CPU time, hand runs and `signoff sim`, described in doc/failures.rst). The finer chgtol that lets every sample finish raised it to about 83 s (60.6 CPU minutes over the 44 cal runs of the sign-off run of commit a61f28e).
 
-`.ci/run` in a fresh clone of commit a61f28e with an empty HOME took 15.2 minutes wall and 94.0 CPU minutes on 8 cores (`/usr/bin/time`: 5591 s user and 51 s system), with nothing else running. The benches' share, from `python3 tools/cpu_table.py build/signoff/coulna --untimed trim,logic,flow,model,rules,instances` on that run's folder (ngspice's CPU time in each run log, fault reruns included):
+`.ci/run` in a fresh clone of commit b8792b0 with ../shared beside it and an empty HOME took 35.8 minutes wall and 232.8 CPU minutes on 8 cores (`/usr/bin/time`: 13,863 s user and 105 s system), with nothing else running. That is over the project's limit of 180 CPU minutes, and signoff/pending lists it (ci_cpu_time): on 2 cores the same work needs at least 116 minutes wall, an estimate and not a measurement, against CI's 120. The benches' share, from `python3 tools/cpu_table.py build/signoff/coulna --untimed trim,logic,flow,model,rules,instances` on that run's folder (ngspice's CPU time in each run log, fault reruns included):
 
 | runs of | bench | runs | CPU minutes |
 |---|---|---|---|
-| . | cal | 44 | 60.6 |
-| . | cmp | 4 | 1.0 |
-| . | iip3 | 1 | 2.9 |
-| . | rf | 4 | 1.3 |
-| . | stab | 4 | 1.6 |
-| . | start | 8 | 1.0 |
-| . | steps | 4 | 1.5 |
-| . | top | 4 | 11.1 |
-| faults/startup_gate_sense/run | start | 8 | 0.8 |
-| faults/tank1_capacitor_digit/run | rf | 4 | 1.1 |
-| all | | 85 | 82.8 |
+| . | atten | 4 | 5.8 |
+| . | cal | 44 | 116.3 |
+| . | cmp | 4 | 1.8 |
+| . | detector | 4 | 17.3 |
+| . | idle | 4 | 0.1 |
+| . | iip3 | 1 | 7.2 |
+| . | rf | 4 | 2.7 |
+| . | stab | 4 | 2.9 |
+| . | start | 8 | 1.3 |
+| . | steps | 4 | 22.6 |
+| . | top | 4 | 24.4 |
+| faults/dac_set_resistor_digit/run | idle | 4 | 0.1 |
+| faults/startup_gate_sense/run | start | 8 | 1.5 |
+| faults/tank1_capacitor_digit/run | rf | 4 | 2.8 |
+| all | | 101 | 206.8 |
 
-The rest is the build, the unit tests, the model fit, the three cells' DRC, LVS and extraction, the logic bench, the flow and the command benches, which print no CPU time of their own. No run on 2 cores has been timed: one started under taskset on two cores of this machine was lost when the machine was shut down. At 94 CPU minutes, 2 cores need at least 47 minutes wall, an estimate and not a measurement.
+The rest, about 26 CPU minutes, is the build, the unit tests, the model fit before the sign-off and the model bench in it (each about 70 s a corner, and again for the planted tank fault), the three cells' DRC, LVS and extraction, the logic bench and the flow. The 44 cal transients take half of the whole: each takes about 140 s of CPU alone and about 160 s with eight runs side by side, against 83 s on commit a61f28e before the gain calibration's cells joined coulna_analog. Hand runs of the tt cal deck with gain_dac left out took 32 s less and with tone_injector, power_detector and the second comparator left out 44 s less, so the cells that idle through the bias calibration carry about half of its cost (doc/failures.rst, "CI over its CPU budget with the calibration cells").
 
 ## Tools
 
