@@ -265,7 +265,7 @@ A bench that read stage 2's compression
    The first atten bench swept the eight settings in transient at step 0, so setting 0 put the tone 14 dB above balance into the amplifier, and stage 2's compression read as attenuator error (-0.32 to -1.02 dB). The calibration never drives step 0 with more than setting 7. The bench now takes the settings in AC into the amplifier at step 0 (row attenuator_error), and the drivers in transient into a 25 ohm dummy (row attenuator_drive_error), where nothing compresses.
 
 Drivers' rail sag
-   Into the dummy, the settings fall short of 2 dB a step by up to 0.44 dB (tt), 0.77 dB (ss_hot), 0.54 dB (ss_cold) and 0.28 dB (ff_cold) at setting 7 (atten bench). The drivers' average current grows with the number of units that they drive, and the 50 ohm of the rail filter turns it into a sag that differs between settings. With the rail resistor made about 0.7 ohm on a copy of the ss_hot deck the error falls to 0.05 dB and the tone through vdd rises to -20.8 dB; with the tone source at 0 ohm instead of 50 it stays at 0.72 dB. A resistor cannot give both, and a pre-distortion of the units would leave about ±0.25 dB over the corners. The fix is a rail whose DC does not follow the setting: a shunt regulator on the rail behind the same filter, or a dummy load that each disabled unit's driver toggles, so that the drivers' current is the same at every setting. Neither is built; the row stays unmet, listed in signoff/pending.
+   Into the dummy, the settings fall short of 2 dB a step by up to 0.44 dB (tt), 0.77 dB (ss_hot), 0.54 dB (ss_cold) and 0.28 dB (ff_cold) at setting 7 (atten bench). The drivers' average current grows with the number of units that they drive, and the 50 ohm of the rail filter turns it into a sag that differs between settings. With the rail resistor made about 0.7 ohm on a copy of the ss_hot deck the error falls to 0.05 dB and the tone through vdd rises to -20.8 dB; with the tone source at 0 ohm instead of 50 it stays at 0.72 dB. A resistor cannot give both, and a pre-distortion of the units would leave about ±0.25 dB over the corners. The fix is a rail whose DC does not follow the setting: a shunt regulator on the rail behind the same filter, or a dummy load that each disabled unit's driver toggles, so that the drivers' current is the same at every setting. Neither is built; the row stays unmet, listed in signoff/pending. Two more filters were tried on copies of the atten bench's decks at the four corners: 25 ohm with 80 pF (rsil 10/35 um, cap_cmim 231 um a side) gave -0.23 (tt), -0.39 (ss_hot), -0.28 (ss_cold) and -0.14 dB (ff_cold), and 12 ohm with 160 pF (10/17.5 um, 326 um a side) gave -0.13, -0.22, -0.16 and -0.07 dB, each with the tone through vdd within 1.5 dB of the 50 ohm filter's (-34.5 and -35.5 dB at ff_cold). The error follows the resistor, the tone through vdd follows the ratio of the capacitor's impedance to the resistor, and meeting 0.1 dB at ss_hot this way would take about 5 ohm and 360 pF, about 0.24 mm2 of cap_cmim, so an RC filter is out of reach and the rail must be regulated or its current made independent of the setting.
 
 Whole-circuit transients slowed by the new cells
    With gain_dac, tone_injector, power_detector and the second comparator in coulna_analog, one cal run at tt took about 210 s of CPU against 83 s before (about 60 s each for the dac and for the other three cells, hand runs with each removed). The cal transient now ends at 16 us and reads the first stage over 15 to 16 us, 0.03 % from its value over 17 to 20 us at tt with the same code, for 144 s a run. The top bench's transient takes the cal bench's 20 ns ceiling and chgtol up to the tone, 347 s against 415 s at tt with the same gain.
