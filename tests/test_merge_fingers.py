@@ -13,6 +13,24 @@ import merge_fingers  # noqa: E402
 REGIONS = os.path.join(HERE, "cases", "merge_regions")
 
 
+# Magic's .ext for the regions case, typed here by hand and written into the test folder at run time
+# (the project commits no extraction files): four fingers of one transistor in two diffusions, a
+# shorted finger and a capacitor
+FLAT_EXT = """timestamp 1
+version 8.3
+tech ihp-sg13g2
+style ngspice()
+scale 1000 1 0.5
+parameters sg13_lv_nmos l=l w=w a1=as p1=ps a2=ad p2=pd
+device msubckt sg13_lv_nmos 100 50 101 51 l=70 w=200 "label3x" "label1x" 140 0 "label2x" 200 40000,600 "a_10_0#" 200 40000,600
+device msubckt sg13_lv_nmos 300 50 301 51 l=70 w=200 "label3x" "label1x" 140 0 "a_10_0#" 200 40000,600 "label2x" 200 80000,800
+device msubckt sg13_lv_nmos 900 50 901 51 l=70 w=200 "label3x" "label1x" 140 0 "label2x" 200 120000,1000 "a_10_0#" 200 40000,600
+device msubckt sg13_lv_nmos 1100 50 1101 51 l=70 w=200 "label3x" "label1x" 140 0 "a_10_0#" 200 40000,600 "label2x" 200 160000,1200
+device msubckt sg13_lv_nmos 1500 50 1501 51 l=70 w=200 "label3x" "label3x" 140 0 "label3x" 0 0 "label3x" 200 40000,600
+device csubckt cap_cmim 2000 2000 2001 2001 w=400 l=400 "None" "label1x" 1600 0 "label3x" 0 160000,1600
+"""
+
+
 def case(name):
     return os.path.join(HERE, "cases", name)
 
@@ -80,9 +98,10 @@ def extraction(folder, rectangles=None):
     """signoff's extraction folder for the regions case: its .ext and netlist, and the GDS built here."""
     import klayout.db as db
 
-    for name in ("flat.ext", "flat.spice"):
-        with open(os.path.join(REGIONS, name)) as source, open(os.path.join(folder, name), "w") as target:
-            target.write(source.read())
+    with open(os.path.join(folder, "flat.ext"), "w") as target:
+        target.write(FLAT_EXT)
+    with open(os.path.join(REGIONS, "flat.spice")) as source, open(os.path.join(folder, "flat.spice"), "w") as target:
+        target.write(source.read())
     if rectangles is None:
         with open(os.path.join(REGIONS, "activ.txt")) as handle:
             rectangles = [[float(word) for word in line.split()] for line in handle if not line.startswith("#")]
