@@ -26,7 +26,9 @@ xgain d1 0 0 gain_device
 xdetector vdd 0 0 0 rf_out det_p det_n power_detector
 xload rf_out 0 mixer_load
 
-* the injector's output reaches the amplifier's lg_in, or a 25 ohm dummy for the leak runs
+* the injector's output reaches the amplifier's lg_in, or a 25 ohm dummy for the transient runs: the
+* dummy stands in for lg_in's load, which the settings' ratios do not depend on, since the load on x
+* never changes with the setting
 rcon_amp inject lg_in 1m
 rcon_dummy inject dummy 1g
 rdummy dummy 0 25
@@ -147,6 +149,18 @@ while $setting le 8
   meas tran out_quadrature integ quadrature from=13.95082n to=16n
   let dummy_amplitude = 2 * sqrt(dummy_in_phase^2 + dummy_quadrature^2) / (16n - 13.95082n)
   let out_amplitude = 2 * sqrt(out_in_phase^2 + out_quadrature^2) / (16n - 13.95082n)
+  * a dead injector or amplifier would read as no error and no leak, so it stops the run
+  if $setting le 7
+    if dummy_amplitude le 0
+      echo "error: no tone at the dummy at setting $setting"
+      quit 1
+    end
+  else
+    if out_amplitude le 0
+      echo "error: no tone at rf_out at balance"
+      quit 1
+    end
+  end
   if $setting le 7
     set dummy$setting = "$&dummy_amplitude"
     set leak$setting = "$&out_amplitude"
