@@ -112,7 +112,7 @@ The noise figure at step 0 over the band at tt and ss_hot is plotted below from 
 Performance
 -----------
 
-The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.ci/run`` on a fresh clone of commit b8792b0, which ended in SIGNOFF OPEN with only rows of signoff/pending failing (the gain calibration's step_error_cross_temperature, attenuator_error, attenuator_drive_error and tone_supply_leak), with the three drawn cells simulated from their merged extraction and the other cells on their schematics. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient, with 3 pF on the iref pin. The model figures compare the real-number model, fitted at the corner from block runs on the same extracted cells, with the transistors of the same run. All 44 cal transients of that run (the nominal run and 10 mismatch samples at each corner) finished.
+The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.ci/run`` on a fresh clone of commit 17980b2, which ended in SIGNOFF OPEN with only rows of signoff/pending failing (the gain calibration's step_error_cross_temperature, attenuator_error, attenuator_drive_error and tone_supply_leak), with the three drawn cells simulated from their merged extraction and the other cells on their schematics. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V, -40 C, fast passives). Each RF figure follows a trim search in operating points at the corner, and the whole-circuit figures follow the calibration in one transient, with 3 pF on the iref pin. The model figures compare the real-number model, fitted at the corner from block runs on the same extracted cells, with the transistors of the same run. All 44 cal transients of that run (the nominal run and 10 mismatch samples at each corner) finished.
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +524,7 @@ The plot below is from the earlier design (``make plots`` on commit 42e79bf) and
 Calibration temperature
 -----------------------
 
-The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits (sign-off run of commit b8792b0, extracted core; the stage-1 current is printed by the rf bench in its log).
+The code is found once, at power-up, and the bias then follows the temperature of the part. The rf bench searches a second time at the other end of the temperature range (85 C for ss_cold, -40 C for the other corners) and holds that code at the corner's temperature. The stage-1 current then moves as below, and gain and NF stay within their limits (sign-off run of commit 17980b2, extracted core; the stage-1 current is printed by the rf bench in its log).
 
 .. list-table::
    :header-rows: 1

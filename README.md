@@ -26,7 +26,7 @@ The LNA core, the trim mirror and the gain device are drawn in Magic Tcl (layout
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/coulna.toml` in `.ci/run` on a fresh clone of commit b8792b0, which ended in SIGNOFF OPEN: every row passed except four project rows of the gain calibration, each listed in signoff/pending. Every bench simulates lna_core, trim_mirror and gain_device from their merged extraction, and bias_core, the comparator, gain_dac, tone_injector, power_detector and the kit's buffers from their schematics with junction areas. signoff labels such a row "met on the schematic", because some cells have no layout. The worst corner is given for each row, and doc/datasheet.rst has every corner.
+Every figure below comes from the sign-off run `signoff run signoff/coulna.toml` in `.ci/run` on a fresh clone of commit 17980b2, which ended in SIGNOFF OPEN: every row passed except four project rows of the gain calibration, each listed in signoff/pending. Every bench simulates lna_core, trim_mirror and gain_device from their merged extraction, and bias_core, the comparator, gain_dac, tone_injector, power_detector and the kit's buffers from their schematics with junction areas. signoff labels such a row "met on the schematic", because some cells have no layout. The worst corner is given for each row, and doc/datasheet.rst has every corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -108,27 +108,27 @@ It netlists the xschem cells, draws the three layouts with Magic, extracts them 
 
 Magic's extraction lists every finger as a device (2,843 transistors in trim_mirror, 206 in lna_core and 16 in gain_device). Every bench simulates build/merged/ instead, where layout/merge_fingers.py merges parallel fingers into one device of summed width, finger count and junction areas: every finger between the same nets in trim_mirror (118 transistors), and only the fingers of one drawn transistor in lna_core (32, with M1 and its diode 8 each) and gain_device (1). The cal transient runs on the trapezoidal method at the default reltol with a 20 ns step ceiling and chgtol 1e-16 C, and its operating points at reltol 1e-4; the top transient takes the same numerics up to its tone. The detector bench runs on the trapezoidal method at a 40 ps step, and the trim search's operating points go to gmin stepping at once (doc/failures.rst, "CI over its CPU budget with the calibration cells"). The microcontroller's clock edge is eight sources in series, one 2 ns ramp with a breakpoint every 0.25 ns: with one source and the default chgtol, some mismatch samples stopped with "timestep too small" at the first clock edges (doc/failures.rst, "Samples stopped at the first clock edges after reset"). On commit 65a339f, before these changes, one cal run at tt took 202 s of CPU. With the merge and the transient's numerics it took 66 s, with the same codes over the 10 tt samples and the first-stage error within 0.0001 % (ngspice's own CPU time, hand runs and `signoff sim`, described in doc/failures.rst). The finer chgtol that lets every sample finish raised it to about 83 s (60.6 CPU minutes over the 44 cal runs of the sign-off run of commit a61f28e).
 
-`.ci/run` in a fresh clone of commit b8792b0 with ../shared beside it and an empty HOME took 35.8 minutes wall and 232.8 CPU minutes on 8 cores (`/usr/bin/time`: 13,863 s user and 105 s system), with nothing else running. That is over the project's limit of 180 CPU minutes, and signoff/pending lists it (ci_cpu_time): on 2 cores the same work needs at least 116 minutes wall, an estimate and not a measurement, against CI's 120. The benches' share, from `python3 tools/cpu_table.py build/signoff/coulna --untimed trim,logic,flow,model,rules,instances` on that run's folder (ngspice's CPU time in each run log, fault reruns included):
+`.ci/run` in a fresh clone of commit 17980b2 with ../shared beside it and an empty HOME took 36.2 minutes wall and 239.5 CPU minutes on 8 cores (`/usr/bin/time`: 14,271 s user and 101 s system), with nothing else running. That is over the project's limit of 180 CPU minutes, and signoff/pending lists it (ci_cpu_time): on 2 cores the same work needs at least 120 minutes wall, an estimate and not a measurement, which is all of CI's 120. The run of commit b8792b0 before it, with the same benches, took 232.8 CPU minutes and 35.8 minutes wall. The benches' share, from `python3 tools/cpu_table.py build/signoff/coulna --untimed trim,logic,flow,model,rules,instances` on the folder of the run of 17980b2 (ngspice's CPU time in each run log, fault reruns included):
 
 | runs of | bench | runs | CPU minutes |
 |---|---|---|---|
 | . | atten | 4 | 5.8 |
-| . | cal | 44 | 116.3 |
-| . | cmp | 4 | 1.8 |
-| . | detector | 4 | 17.3 |
+| . | cal | 44 | 124.7 |
+| . | cmp | 4 | 1.6 |
+| . | detector | 4 | 17.6 |
 | . | idle | 4 | 0.1 |
 | . | iip3 | 1 | 7.2 |
-| . | rf | 4 | 2.7 |
-| . | stab | 4 | 2.9 |
-| . | start | 8 | 1.3 |
-| . | steps | 4 | 22.6 |
-| . | top | 4 | 24.4 |
+| . | rf | 4 | 2.6 |
+| . | stab | 4 | 3.0 |
+| . | start | 8 | 1.4 |
+| . | steps | 4 | 20.3 |
+| . | top | 4 | 24.1 |
 | faults/dac_set_resistor_digit/run | idle | 4 | 0.1 |
-| faults/startup_gate_sense/run | start | 8 | 1.5 |
+| faults/startup_gate_sense/run | start | 8 | 1.6 |
 | faults/tank1_capacitor_digit/run | rf | 4 | 2.8 |
-| all | | 101 | 206.8 |
+| all | | 101 | 212.8 |
 
-The rest, about 26 CPU minutes, is the build, the unit tests, the model fit before the sign-off and the model bench in it (each about 70 s a corner, and again for the planted tank fault), the three cells' DRC, LVS and extraction, the logic bench and the flow. The 44 cal transients take half of the whole: each takes about 140 s of CPU alone and about 160 s with eight runs side by side, against 83 s on commit a61f28e before the gain calibration's cells joined coulna_analog. Hand runs of the tt cal deck with gain_dac left out took 32 s less and with tone_injector, power_detector and the second comparator left out 44 s less, so the cells that idle through the bias calibration carry about half of its cost (doc/failures.rst, "CI over its CPU budget with the calibration cells").
+The rest, about 27 CPU minutes, is the build, the unit tests, the model fit before the sign-off and the model bench in it (each about 70 s a corner, and again for the planted tank fault), the three cells' DRC, LVS and extraction, the logic bench and the flow. The 44 cal transients take half of the whole: each takes about 140 s of CPU alone and 160 to 170 s with eight runs side by side, against 83 s on commit a61f28e before the gain calibration's cells joined coulna_analog. Hand runs of the tt cal deck with gain_dac left out took 32 s less and with tone_injector, power_detector and the second comparator left out 44 s less, so the cells that idle through the bias calibration carry about half of its cost (doc/failures.rst, "CI over its CPU budget with the calibration cells").
 
 ## Tools
 
