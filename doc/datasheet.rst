@@ -49,7 +49,7 @@ Ports
      - 2.44 GHz CMOS tone from the microcontroller's synthesizer, running from before rst_n rises until gcal_done when gcal is high
    * - gcal
      - input
-     - high at the release of rst_n to ask for the gain calibration; a rising edge while done is high runs the gain calibration alone, without iref
+     - high at the release of rst_n to ask for the gain calibration; a rising edge while done is high runs the gain calibration alone, without iref; sampled on the rising edge of clk with no synchronizer, so change it near a falling edge of clk
    * - gcal_done
      - output
      - high once the seven gain codes are held; with gcal low it rises with done
@@ -135,13 +135,13 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.
      - 2.94
      - 1.37
      - 1.38
-   * - S11, 2.40 to 2.48 GHz, worst of steps 0 and 7, extracted (dB)
+   * - S11, 2.40 to 2.48 GHz, worst of step 0 and gain code 255, extracted (dB)
      - at most -8 (-12, project's own)
      - -14.42
      - -15.79
      - -15.83
      - -13.69
-   * - Gain range, step 0 less step 7, extracted (dB)
+   * - Gain range, step 0 less gain code 255 (below step 7, which no step drives), extracted (dB)
      - at least 10 (15, project's own)
      - 19.84
      - 18.62
@@ -284,6 +284,8 @@ The steps bench repeats the controller's search in operating points and single-f
      - -15.79
      - -15.83
      - -13.69
+
+Step 7 sits 14 dB below step 0 after a passed gain calibration. With gcal low, or after a failed calibration, it holds the typical code 177, and the range from step 0 is then smaller than the gain range under Performance, which is taken at gain code 255. That smaller range is not given here.
 
 Gain-step calibration
 ---------------------
