@@ -285,7 +285,7 @@ The steps bench repeats the controller's search in operating points and single-f
      - -15.83
      - -13.69
 
-Step 7 sits 14 dB below step 0 after a passed gain calibration. With gcal low, or after a failed calibration, it holds the typical code 177, and the range from step 0 is then smaller than the gain range under Performance, which is taken at gain code 255. That smaller range is not given here.
+Step 7 sits 14 dB below step 0 after a passed gain calibration. With gcal low, or after a failed calibration, it holds the typical code 177, and the range from step 0 is then smaller than the gain range under Performance, which is taken at gain code 255. Step 0 less step 7 at code 177 is 13.93 dB at tt, 12.16 dB at ss_hot, 13.74 dB at ss_cold and 12.23 dB at ff_cold, from the model bench's transistor run (the rf bench's circuit and trim search, step 7 at the typical code) in the sign-off run in ``.ci/run`` on a fresh clone of commit 9deed9b.
 
 Gain-step calibration
 ---------------------
