@@ -136,7 +136,7 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.
      - 1.37
      - 1.38
    * - S11, 2.40 to 2.48 GHz, worst of step 0 and gain code 255, extracted (dB)
-     - at most -8 (-12, project's own)
+     - at most -8
      - -14.42
      - -15.79
      - -15.83
@@ -148,7 +148,7 @@ The figures are from the sign-off run ``signoff run signoff/coulna.toml`` in ``.
      - 20.56
      - 17.77
    * - S11 at every calibrated gain step, extracted (dB)
-     - at most -8 (project's own)
+     - at most -8 (-12, project's own)
      - -14.42
      - -15.79
      - -15.83
@@ -285,7 +285,7 @@ The steps bench repeats the controller's search in operating points and single-f
      - -15.83
      - -13.69
 
-Step 7 sits 14 dB below step 0 after a passed gain calibration. With gcal low, or after a failed calibration, it holds the typical code 177, and the range from step 0 is then smaller than the gain range under Performance, which is taken at gain code 255. Step 0 less step 7 at code 177 is 13.93 dB at tt, 12.16 dB at ss_hot, 13.74 dB at ss_cold and 12.23 dB at ff_cold, from the model bench's transistor run (the rf bench's circuit and trim search, step 7 at the typical code) in the sign-off run in ``.ci/run`` on a fresh clone of commit 9deed9b.
+Step 7 sits 14 dB below step 0 after a passed gain calibration. With gcal low, or after a failed calibration, it holds the typical code 177, and the range from step 0 is then smaller than the gain range under Performance, which is taken at gain code 255. Step 0 less step 7 at code 177 is 13.93 dB at tt, 12.16 dB at ss_hot, 13.74 dB at ss_cold and 12.23 dB at ff_cold, from the model bench's transistor run on the extracted core (the rf bench's circuit and trim search, step 7 at the typical code) in the sign-off run in ``.ci/run`` on a fresh clone of commit 9deed9b.
 
 Gain-step calibration
 ---------------------
